@@ -1,0 +1,32 @@
+CONFIG := signoff/hakea_band.toml
+SIM := signoff sim $(CONFIG)
+NTYP_LOG := build/signoff/hakea_band.sim.n_typ/spec/n_typ/tt/run.log
+
+.PHONY: typical test build n_typ signoff clean
+
+# Channel at the typical corner, both ranges
+typical: build
+	$(SIM) f0_law --corner tt --at upper=0,1 --at top=0,1
+	$(SIM) function --corner tt --at upper=0,1
+	$(SIM) thd --corner tt --at upper=0,1 --at top=0,1
+	$(SIM) supply --corner tt
+	$(SIM) dr --corner tt --at top=0,1
+
+test:
+	python3 -m pytest -q tests
+
+build: build/n_typ.inc
+
+build/n_typ.inc: benches/n_typ.sp benches/write_n_typ.py
+	$(SIM) n_typ --corner tt
+	mkdir -p build
+	python3 benches/write_n_typ.py $(NTYP_LOG) > $@
+
+n_typ: build/n_typ.inc
+	cp build/n_typ.inc benches/n_typ.inc
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

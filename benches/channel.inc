@@ -1,0 +1,54 @@
+* Channel under test with its bench sources and loads
+* The deck supplies vdd and the signal into node iin, and may set the parameters below after this file.
+
+.param upper=1 top=1 q=1 load_noisy=1 toggle=1e3
+
+xdut iin ibp ilp imaster upper q0 q1 vdd 0 hakea_band
+
+* Starting guess for the operating point: without it the lower range can fail to converge
+.nodeset v(xdut.c1)=0.55 v(xdut.c2)=0.55
+
+* MASTER BIAS
+* imaster is set so that the law gives the target f0 at this temperature:
+* I_B = 4 pi n_typ U_T C f0, imaster = 4 I_B (upper range) or 20 I_B (lower range).
+* Expressions that read a row parameter carry no spaces, so that the sign-off sees the parameter used.
+.param ratio={upper>0.5?4:20}
+.param ftarget={upper>0.5?(top>0.5?5000:1000):(top>0.5?1000:200)}
+.param cnom = 20p
+* The source follows the supply while it ramps, so a power-up bench starts from an all-off state
+bimaster vdd imaster i = {ratio}*4*pi*{n_typ}*8.617333e-5*(temper + 273.15)*{cnom}*{ftarget}*min(max(v(vdd)/{vdd}, 0), 1)
+rimaster vdd imaster 10g
+
+* TEMPERATURE FOR THE LAW
+btemp temperature 0 v = temper
+rtemp temperature 0 1
+
+* SIGNAL SOURCE IMPEDANCE
+vsrc src 0 0.53
+rsrc iin src 1g
+csrc iin src 1p
+
+* OUTPUT LOADS
+vmid mid 0 {vdd/2}
+vmbp ibp lbp 0
+rbp lbp mid 100k noisy={load_noisy}
+cbp lbp mid 1p
+vmlp ilp llp 0
+rlp llp mid 100k noisy={load_noisy}
+clp llp mid 1p
+
+* CONTROL INPUTS
+* Levels follow the supply, so a ramped supply never drives a buffer input above its rail
+* The code bits are parameters, because floor() inside a B-source expression is not the integer part
+.param q0bit={q-2*floor(q/2)}
+.param q1bit={floor(q/2)}
+* upper falls with a 10 ns ramp at time toggle (default: never). The ramp is a PWL source,
+* so the simulator places breakpoints on its corners.
+vupper_gate upper_gate 0 pwl(0 1 {toggle} 1 {toggle+10n} 0)
+rupper_gate upper_gate 0 1meg
+bupper upper_in 0 v = {upper}*v(vdd)*v(upper_gate)
+bq0 q0_in 0 v = {q0bit}*v(vdd)
+bq1 q1_in 0 v = {q1bit}*v(vdd)
+xbufu upper upper_in vdd 0 sg13g2_buf_1
+xbufq0 q0 q0_in vdd 0 sg13g2_buf_1
+xbufq1 q1 q1_in vdd 0 sg13g2_buf_1

@@ -1,0 +1,34 @@
+Power-up from a supply ramp with no input, Q of 1 and 1.33, Z2+ gain moved by mismatch
+.include spice/hakea_band.spice
+.include benches/n_typ.inc
+.include benches/channel.inc
+.param upper=1 top=0 q=3 load_noisy=1
+.param zgain = 1.03
+.csparam ftarget_v = {ftarget}
+.csparam zgain_v = {zgain}
+.option num_threads=1
+.option method=gear reltol=1e-4 abstol=1e-15
+
+vdd vdd 0 pwl(0 0 1m {vdd})
+isig src iin dc 0
+
+.control
+save xdut.c1 xdut.c2 xdut.vrefx xdut.vref
+* Both devices of the Z2+ output of the second core scaled together, as a mismatch extreme
+let wp = 8e-6*zgain_v
+let wn = 1e-6*zgain_v
+alter @n.xdut.xcc2.xp4a.nsg13_lv_pmos[w] = $&wp
+alter @n.xdut.xcc2.xn3a.nsg13_lv_nmos[w] = $&wn
+let tstop = 12/ftarget_v
+let tmax = 0.002/ftarget_v
+let tend = tstop - 1/ftarget_v
+tran $&tmax $&tstop 0 $&tmax
+meas tran c1_mean avg v(xdut.c1) from=$&tend to=$&tstop
+meas tran vrefx_mean avg v(xdut.vrefx) from=$&tend to=$&tstop
+meas tran vref_mean avg v(xdut.vref) from=$&tend to=$&tstop
+let c1_offset_mv = 1000*abs(c1_mean - vrefx_mean)
+let vrefx_offset_mv = 1000*abs(vrefx_mean - vref_mean)
+echo "c1_offset_mv = $&c1_offset_mv"
+echo "vrefx_offset_mv = $&vrefx_offset_mv"
+.endc
+.end

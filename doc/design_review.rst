@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design by reviewers who had no part in it, and
+again later from the plan and the specification alone. Each finding below has the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. Bench names are
+those of ``signoff/hakea_band.toml``. Findings that the transistors turned up during design are
+at the end.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Unused outputs (Z2+, Z1-) dumped on the unbuffered vref: tens of mV of ripple against a
+       28 mV swing of c1.
+     - Fails outright
+     - vref carries gate current only. Z2+ returns to vrefx, Z1- goes to vss. Y1 also sits on
+       vrefx, because it draws the mismatch of its two loop-bias copies.
+     - ``thd`` prints vref_ripple_pct beside the THD; rows thd and function.
+   * - R2
+     - Loop NMOS with bulk on vss: Rx 16% low and 7.5% second harmonic in the X current.
+     - Fails thd
+     - Loop NMOS in isolated p-wells with bulk on source (isolbox diodes in the schematic),
+       PMOS bulk on source.
+     - ``thd`` prints h2_dbc; ``ccccta_block`` prints rx_ratio against n U_T/(2 I_x)
+       (stretch row core_rx).
+   * - R3
+     - k taken as a free ratio: f0/law up to 1.37 at ff_hot, or Q near 2.35.
+     - Fails f0_law or q_mismatch
+     - Doublet with input units 11:3 (k = 1.485 from geometry); every ratio uses k = 1.5.
+     - Rows f0_law and q_mismatch; ``ccccta_block`` prints gm_ratio against
+       I_tail/(2 k n U_T) (stretch row core_gm).
+   * - R4
+     - f0 budget added instead of multiplied; 1 GOhm across imaster.
+     - Fails f0_law at ff_hot
+     - Budget as a product; imaster with 10 GOhm; the law uses the nominal I_B set through
+       imaster.
+     - Row f0_law at ff_hot, both ends of both ranges.
+   * - R5
+     - A range switch off by its gate leaks 1 nA into an 8.75 nA branch at ff_hot.
+     - Fails f0_law, lower range
+     - Current steering everywhere with the off device at V_GS of -0.25 V or less; Q steered at
+       the master level.
+     - ``biasbank_range``: row ib_range (I_B within 2% of the nominal in both range states at
+       ff_hot), binding.
+   * - R6
+     - Follower crossover at 10 times f0 against its input pole: 22 to 27 degrees.
+     - Fails stability
+     - Input pin as the dominant pole, amplifier pole at 3 times the crossover, loop gain
+       about 3.
+     - Row stability at every corner and both ends of both ranges.
+   * - R7
+     - Voltage window of the loop nearly closed at ss_cold.
+     - Margin
+     - Wide loop PMOS and Z mirrors; vref from a replica of the window.
+     - ``vds_margin`` prints the worst V_DS margin at ss_cold, top of the upper range, with the
+       thd input applied.
+   * - R8
+     - THD terms added as powers (-38.7 dBc as magnitudes).
+     - Margin
+     - Doublet OTAs; budget by magnitudes.
+     - Row thd at both ends of both ranges.
+   * - R9
+     - DR signal taken as 0.2 I_B rms.
+     - 3 dB high
+     - Signal is 0.2 I_B peak over the square root of 2.
+     - Row dr; the deck states the amplitude.
+   * - R10
+     - vrefx impedance in series with Rx2.
+     - Fails f0_law with a small buffer
+     - Z2+ return leaves only the tracking error on the buffer.
+     - Row f0_law at the top of the upper range; row stability covers the buffer loop.
+   * - R11
+     - Power-up and ring-down longer than the measurement windows.
+     - Margin, CPU time
+     - Windows open after a measured settle criterion.
+     - ``thd`` and ``function`` print settle_ms and give no figure when the last period has not
+       settled before the window opens.
+   * - R12
+     - Range change while running puts charge on c1.
+     - Margin
+     - Each branch and its cancelling copy hang off one switched node.
+     - ``mode_change`` prints the peak c1 excursion and the resettle time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - NMOS diodes at ff_hot: a 1/6 loop NMOS at 0.75 nA sits in triode, so the CCCII cannot
+       cover the 25:1 span there.
+     - Fails f0_law at ff_hot
+     - Confirmed on the devices (``devices`` at ff_hot: 17 mV at 1 nA). Inside the loop, M3
+       now copies the V_DS of M1. The level shift of the diodes is not built, so the case is
+       open.
+     - Rows f0_law and f0_vs_q at ff_hot, listed in signoff/pending.
+   * - S2
+     - A Q code bit without effect still passes every row, because f0_vs_q records only the
+       spread of f0.
+     - Fails silently
+     - ``f0_vs_q`` measures Q at all four codes and gives no figure unless each lies within
+       25% of 4/N.
+     - Rows q_code0 to q_code3 (the project's own); the test of the measurement plants exactly
+       this case.
+   * - S3
+     - Power-up at Q = 1 or 1.33 with a Z2+ gain of 1.03 can latch vrefx high.
+     - Fails function
+     - Under test.
+     - ``powerup`` at codes 2 and 3 with the Z2+ gain set to 0.97 and 1.03.
+
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Plain NMOS copies in weak inversion: the lv NMOS gains about 40% of current from
+       V_DS = 0.15 V to 1.0 V, so copies at another V_DS were 19 to 44% off.
+     - Fails f0_law and the tracking factors
+     - Stacked-diode cascodes on every NMOS copy; M3 cascoded from a replica on M1.
+     - ``devices`` prints nmos_drain_gain_pct; ``ccccta_block`` prints the Z gains and the X
+       offset.

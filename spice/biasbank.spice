@@ -1,0 +1,205 @@
+.subckt biasbank imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx vdd vss
+
+* MASTER MIRROR
+* A finger is a string of eight w=0.5u l=10u rungs at imaster/20. At 35 nA, ff, 70 C a
+* single rung would sit near V_GS = 0, and the string keeps the diode at about 4 U_T.
+* The stacked cascode on the imaster line holds the top drain of every sink at nb, as in the master.
+xmc1 imaster imaster mc vss sg13_lv_nmos w=10u l=10u ng=20
+xmc2 mc imaster nb vss sg13_lv_nmos w=10u l=10u ng=20
+xm1 nb nb m1 vss sg13_lv_nmos w=10u l=10u ng=20
+xm2 m1 nb m2 vss sg13_lv_nmos w=10u l=10u ng=20
+xm3 m2 nb m3 vss sg13_lv_nmos w=10u l=10u ng=20
+xm4 m3 nb m4 vss sg13_lv_nmos w=10u l=10u ng=20
+xm5 m4 nb m5 vss sg13_lv_nmos w=10u l=10u ng=20
+xm6 m5 nb m6 vss sg13_lv_nmos w=10u l=10u ng=20
+xm7 m6 nb m7 vss sg13_lv_nmos w=10u l=10u ng=20
+xm8 m7 nb vss vss sg13_lv_nmos w=10u l=10u ng=20
+
+* MASTER SINKS
+* The six sink fingers share the lower seven rungs. Every top rung has its own cascode,
+* because this NMOS gains about 18 % from V_DS = 0.3 V to 0.8 V even at l=8u.
+xs2 s1 nb s2 vss sg13_lv_nmos w=3u l=10u ng=6
+xs3 s2 nb s3 vss sg13_lv_nmos w=3u l=10u ng=6
+xs4 s3 nb s4 vss sg13_lv_nmos w=3u l=10u ng=6
+xs5 s4 nb s5 vss sg13_lv_nmos w=3u l=10u ng=6
+xs6 s5 nb s6 vss sg13_lv_nmos w=3u l=10u ng=6
+xs7 s6 nb s7 vss sg13_lv_nmos w=3u l=10u ng=6
+xs8 s7 nb vss vss sg13_lv_nmos w=3u l=10u ng=6
+
+* bank feed, imaster/10
+xtb tb nb s1 vss sg13_lv_nmos w=1u l=10u ng=2
+xcb2 cb imaster tb vss sg13_lv_nmos w=1u l=10u ng=2
+xcb1 pb imaster cb vss sg13_lv_nmos w=1u l=10u ng=2
+
+* Q base group, imaster/20
+xtq tq nb s1 vss sg13_lv_nmos w=0.5u l=10u
+xcq2 cq imaster tq vss sg13_lv_nmos w=0.5u l=10u
+xcq1 pq imaster cq vss sg13_lv_nmos w=0.5u l=10u
+
+* Q group of q0, imaster/20
+xt0 t0 nb s1 vss sg13_lv_nmos w=0.5u l=10u
+xc02 c0 imaster t0 vss sg13_lv_nmos w=0.5u l=10u
+xc01 g0 imaster c0 vss sg13_lv_nmos w=0.5u l=10u
+xsw0a pq q0i g0 vss sg13_lv_nmos w=0.15u l=0.3u
+xsw0b vdd q0b g0 vss sg13_lv_nmos w=0.15u l=0.3u
+
+* Q group of q1, imaster/10
+xt1 t1 nb s1 vss sg13_lv_nmos w=1u l=10u ng=2
+xc12 c1 imaster t1 vss sg13_lv_nmos w=1u l=10u ng=2
+xc11 g1 imaster c1 vss sg13_lv_nmos w=1u l=10u ng=2
+xsw1a pq q1i g1 vss sg13_lv_nmos w=0.15u l=0.3u
+xsw1b vdd q1b g1 vss sg13_lv_nmos w=0.15u l=0.3u
+
+* BANK FOR IT2, IX1, IX2, IFB
+* A finger is three w=0.15u l=10u rungs at imaster/160. Three rungs hold a copy within
+* 0.3 % of the diode from V_SD = 0.5 V to 1.25 V. The narrow rung keeps gate tunnelling
+* on pb small (w=0.5u fingers cost 1.8 % of I_B at ff, 70 C), and the diode runs at twice
+* the unit current for the same reason.
+xpb1 pb1 pb vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xpb2 pb2 pb pb1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xpb3 pb pb pb2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+
+* Each output is a fixed fifth and a steered four fifths on equal fingers.
+* it2, 8 u on 8 + 32 fingers
+xa21 a21 pb vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xa22 a22 pb a21 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xa23 it2 pb a22 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xb21 b21 pb vdd vdd sg13_lv_pmos w=4.8u l=10u ng=32
+xb22 b22 pb b21 vdd sg13_lv_pmos w=4.8u l=10u ng=32
+xb23 r2 pb b22 vdd sg13_lv_pmos w=4.8u l=10u ng=32
+xsw2a it2 ub r2 vdd sg13_lv_pmos w=0.15u l=0.3u
+xsw2b vss ui r2 vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* ix1, 3 u on 3 + 12 fingers
+xax11 ax11 pb vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xax12 ax12 pb ax11 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xax13 ix1 pb ax12 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xbx11 bx11 pb vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbx12 bx12 pb bx11 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbx13 rx1 pb bx12 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xswx1a ix1 ub rx1 vdd sg13_lv_pmos w=0.15u l=0.3u
+xswx1b vss ui rx1 vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* ix2, 3 u on 3 + 12 fingers
+xax21 ax21 pb vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xax22 ax22 pb ax21 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xax23 ix2 pb ax22 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xbx21 bx21 pb vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbx22 bx22 pb bx21 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbx23 rx2 pb bx22 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xswx2a ix2 ub rx2 vdd sg13_lv_pmos w=0.15u l=0.3u
+xswx2b vss ui rx2 vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* ifb, 4 u on 4 + 16 fingers
+xaf1 af1 pb vdd vdd sg13_lv_pmos w=0.6u l=10u ng=4
+xaf2 af2 pb af1 vdd sg13_lv_pmos w=0.6u l=10u ng=4
+xaf3 ifb pb af2 vdd sg13_lv_pmos w=0.6u l=10u ng=4
+xbf1 bf1 pb vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xbf2 bf2 pb bf1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xbf3 rf pb bf2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xswfa ifb ub rf vdd sg13_lv_pmos w=0.15u l=0.3u
+xswfb vss ui rf vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* BANK FOR IT1
+* N groups of imaster/20 into eight fingers, it1 on 3 + 12 fingers, so it1 = 3 N u
+xpq1 pq1 pq vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xpq3 pq pq pq2 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xat1 at1 pq vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xat2 at2 pq at1 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xat3 it1 pq at2 vdd sg13_lv_pmos w=0.45u l=10u ng=3
+xbt1 bt1 pq vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbt2 bt2 pq bt1 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xbt3 rt pq bt2 vdd sg13_lv_pmos w=1.8u l=10u ng=12
+xswta it1 ub rt vdd sg13_lv_pmos w=0.15u l=0.3u
+xswtb vss ui rt vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* VREF
+* Replicas of P3 and N4 carry one current, and two equal PMOS diodes, each with bulk on
+* source, split the gap between them, so vref sits at (vdd - V_SG(P3) + V_GS(N4))/2, the
+* centre of the loop window. The branch current is set by the supply, not by imaster
+* (0.2 nA at ss, 1.08 V, 0 C and 40 nA at ff, 1.32 V, 70 C), because only a diode stack
+* across the supply follows vdd/2 as the window does.
+xvp va va vdd vdd sg13_lv_pmos w=3.5u l=2u ; P3 is w=8u l=2u at 2.3 I_x
+xve1 vref vref va va sg13_lv_pmos w=0.15u l=10u
+xve2 vb vb vref vref sg13_lv_pmos w=0.15u l=10u
+xvn vb vb vss vss sg13_lv_nmos w=0.5u l=8u ; N4 at I_x
+
+* VREFX BUFFER
+* Two-stage Miller amplifier in unity gain, tail imaster/10, output stage 1.2 imaster.
+* The sink is three times what the tracking error needs in steady state: at power-up, with c1
+* near 0 V and a Z2+ gain of 1.03 or more, a 0.4 imaster sink let vrefx run up to 0.96 V and stay.
+xbs1 tail nb bs1 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs2 bs1 nb bs2 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs3 bs2 nb bs3 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs4 bs3 nb bs4 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs5 bs4 nb bs5 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs6 bs5 nb bs6 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs7 bs6 nb bs7 vss sg13_lv_nmos w=1u l=10u ng=2
+xbs8 bs7 nb vss vss sg13_lv_nmos w=1u l=10u ng=2
+xbi1 d1 tian_in tail vss sg13_lv_nmos w=4u l=4u
+xbi2 d2 vref tail vss sg13_lv_nmos w=4u l=4u
+xbl1 d1 d1 vdd vdd sg13_lv_pmos w=1u l=4u
+xbl2 d2 d1 vdd vdd sg13_lv_pmos w=1u l=4u
+xbo vrefx d2 vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ; 24 load fingers at 24 times their current, so d2 rests at d1
+xbo1 vrefx nb bo1 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo2 bo1 nb bo2 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo3 bo2 nb bo3 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo4 bo3 nb bo4 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo5 bo4 nb bo5 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo6 bo5 nb bo6 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo7 bo6 nb bo7 vss sg13_lv_nmos w=12u l=10u ng=24
+xbo8 bo7 nb vss vss sg13_lv_nmos w=12u l=10u ng=24
+xcc d2 vrefx cap_cmim w=18u l=18u
+
+* Tian probe, plus side on the amplifier input
+vtian tian_in vrefx dc 0 ac 0
+itian vss tian_in dc 0 ac 0
+
+* SWITCH DRIVERS
+* Steering switches and their drivers carry the prefix xsw, which the V_DS margin bench leaves out
+* l=1u keeps the off device of each inverter to a few nA at ff, 70 C
+xswu1 ub upper vdd vdd sg13_lv_pmos w=0.6u l=1u
+xswu2 ub upper vss vss sg13_lv_nmos w=0.3u l=1u
+xswu3 ui ub vdd vdd sg13_lv_pmos w=0.6u l=1u
+xswu4 ui ub vss vss sg13_lv_nmos w=0.3u l=1u
+xsw01 q0b q0 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xsw02 q0b q0 vss vss sg13_lv_nmos w=0.3u l=1u
+xsw03 q0i q0b vdd vdd sg13_lv_pmos w=0.6u l=1u
+xsw04 q0i q0b vss vss sg13_lv_nmos w=0.3u l=1u
+xsw11 q1b q1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xsw12 q1b q1 vss vss sg13_lv_nmos w=0.3u l=1u
+xsw13 q1i q1b vdd vdd sg13_lv_pmos w=0.6u l=1u
+xsw14 q1i q1b vss vss sg13_lv_nmos w=0.3u l=1u
+
+* WIRE LOADS
+xcw1 imaster vss cparasitic c=10f
+xcw2 nb vss cparasitic c=20f
+xcw3 pb vss cparasitic c=20f
+xcw4 pq vss cparasitic c=10f
+xcw5 it2 vss cparasitic c=5f
+xcw6 ix1 vss cparasitic c=5f
+xcw7 ix2 vss cparasitic c=5f
+xcw8 it1 vss cparasitic c=5f
+xcw9 ifb vss cparasitic c=5f
+xcw10 vref vss cparasitic c=5f
+xcw11 vrefx vss cparasitic c=5f
+xcw12 d1 vss cparasitic c=3f
+xcw13 d2 vss cparasitic c=3f
+xcw14 tail vss cparasitic c=2f
+xcw15 va vss cparasitic c=2f
+xcw16 vb vss cparasitic c=2f
+xcw17 g0 vss cparasitic c=2f
+xcw18 g1 vss cparasitic c=2f
+xcw19 r2 vss cparasitic c=2f
+xcw20 rx1 vss cparasitic c=2f
+xcw21 rx2 vss cparasitic c=2f
+xcw22 rf vss cparasitic c=2f
+xcw23 rt vss cparasitic c=2f
+xcw24 ub vss cparasitic c=3f
+xcw25 ui vss cparasitic c=3f
+xcw26 q0b vss cparasitic c=2f
+xcw27 q0i vss cparasitic c=2f
+xcw28 q1b vss cparasitic c=2f
+xcw29 q1i vss cparasitic c=2f
+.ends biasbank

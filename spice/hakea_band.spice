@@ -1,0 +1,61 @@
+.subckt hakea_band iin ibp ilp imaster upper q0 q1 vdd vss
+
+* INPUT FOLLOWER
+xfol iin x1 vref ifb vdd vss infol
+
+* BIQUAD
+* Y1 sits on vrefx, because Y1 draws the mismatch of its two loop-bias copies and vref carries gate current only
+xcc1 vrefx x1 c1 vss c1 vref ibp c1 ix1 it1 vdd vss ccccta
+xcc2 c1 vrefx vrefx c2 c2 vref ilp c1 ix2 it2 vdd vss ccccta
+
+* BIAS
+xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx vdd vss biasbank
+
+* INTEGRATING CAPACITORS
+* 16 units of 28.8 um square, 1.249 pF each (1.5 fF/um2 plus 40 aF/um of edge)
+xc1u1 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u2 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u3 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u4 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u5 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u6 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u7 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u8 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u9 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u10 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u11 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u12 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u13 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u14 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u15 c1 vss cap_cmim w=28.8u l=28.8u
+xc1u16 c1 vss cap_cmim w=28.8u l=28.8u
+xc2u1 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u2 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u3 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u4 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u5 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u6 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u7 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u8 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u9 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u10 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u11 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u12 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u13 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u14 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u15 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u16 c2 vss cap_cmim w=28.8u l=28.8u
+
+* WIRE LOADS
+* Capacitor plates and the routes between the two cores
+xw1 c1 vss cparasitic c=40f
+xw2 c2 vss cparasitic c=30f
+xw3 x1 vss cparasitic c=15f
+xw4 vrefx vss cparasitic c=30f
+xw5 vref vss cparasitic c=30f
+xw6 ix1 vss cparasitic c=10f
+xw7 ix2 vss cparasitic c=10f
+xw8 it1 vss cparasitic c=10f
+xw9 it2 vss cparasitic c=10f
+xw10 ifb vss cparasitic c=10f
+.ends hakea_band
