@@ -107,9 +107,9 @@ Second review
      - NMOS diodes at ff_hot: a 1/6 loop NMOS at 0.75 nA sits in triode, so the CCCII cannot
        cover the 25:1 span there.
      - Fails f0_law at ff_hot
-     - Confirmed on the devices (``devices`` at ff_hot: 17 mV at 1 nA). Inside the loop, M3
-       now copies the V_DS of M1. The level shift of the diodes is not built, so the case is
-       open.
+     - Confirmed: ``devices`` at ff_hot gives 17 mV at 1 nA, and f0_law at ff_hot, 200 Hz comes
+       to 1.97 (Rx 0.38 and gm 1.87 of the law in ``ccccta_block``). Inside the loop, M3 copies
+       the V_DS of M1. The level shift of the diodes is not built, so the case is open.
      - Rows f0_law and f0_vs_q at ff_hot, listed in signoff/pending.
    * - S2
      - A Q code bit without effect still passes every row, because f0_vs_q records only the
@@ -122,8 +122,10 @@ Second review
    * - S3
      - Power-up at Q = 1 or 1.33 with a Z2+ gain of 1.03 can latch vrefx high.
      - Fails function
-     - Under test.
-     - ``powerup`` at codes 2 and 3 with the Z2+ gain set to 0.97 and 1.03.
+     - Confirmed at tt, 1 kHz: vrefx stayed at 0.965 V. The sink of the vrefx buffer went from
+       0.4 to 1.2 imaster; with that, a Z2+ gain of 1.08 still powers up cleanly.
+     - ``powerup`` at codes 2 and 3, both ranges, with the Z2+ gain set to 0.97 and 1.03
+       (rows powerup_c1 and powerup_vrefx).
 
 Found in design
 ---------------
@@ -144,3 +146,30 @@ Found in design
      - Stacked-diode cascodes on every NMOS copy; M3 cascoded from a replica on M1.
      - ``devices`` prints nmos_drain_gain_pct; ``ccccta_block`` prints the Z gains and the X
        offset.
+   * - D2
+     - With four times wider NMOS mirrors in the core, 19 of 200 mismatch samples found no
+       operating point or one with c1 at -0.92 V.
+     - Fails q_mismatch
+     - Change taken back. The PMOS loop devices have their bulk on source, and their n-well
+       diodes to the substrate are not in the schematic (the kit's diode library models a deep
+       n-well, not a plain one), so nothing clamps c1 below vss there.
+     - ``q_mismatch``; the missing well diodes stand in signoff/pending.
+   * - D3
+     - vref is the midpoint of a replica stack across the supply, not a branch biased from
+       imaster, so its current runs from 0.2 nA (ss_cold) to 40 nA (ff_hot).
+     - Margin
+     - Kept, because only a stack across the supply follows the window as vdd moves. vref
+       carries gate current only. At ss_cold the node is estimated (not measured) at about
+       150 MOhm, so 10 pA of gate tunnelling would move it by about 1.5 mV.
+     - ``biasbank_range`` prints vref with both window edges at each corner.
+   * - D4
+     - The follower reaches a loop gain of 2.1 to 2.4 with a PMOS input device, not 3 with an
+       NMOS one: an NMOS input lost its diodes to triode at ff_hot, and a gain of 3 put the
+       amplifier pole at only 2.6 times the crossover.
+     - Margin
+     - Kept. The input resistance at the lowest bias is 8.3 to 9.5 MOhm against the 1 GOhm
+       source (``infol_dc`` at the three corners, run with ``signoff sim``).
+     - Row stability; ``infol_dc`` and ``infol_loop`` at the block level.
+
+Deviations D3 and D4 change the plan and have not yet had the independent review that the
+plan had.

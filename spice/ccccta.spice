@@ -1,5 +1,5 @@
 .subckt ccccta y x zp zn ip in op on ix it vdd vss
-* NMOS in this kit lose about 5% of drain current per 100 mV of V_DS in weak inversion.
+* NMOS in this kit gain about 5% of drain current per 100 mV of V_DS in weak inversion.
 * Every NMOS copy is therefore a stacked-diode cascode, so that input and output see the same V_DS.
 
 * LOOP BIAS

@@ -182,26 +182,17 @@ def test_missing_files_fail(tmp_path):
 
 # RESETTLING
 
-def test_resettle_of_a_decaying_step():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_resettle_of_a_decaying_step(sign):
     period = 1e-3
     time = np.arange(0, 60e-3, period / 50)
     change = 10e-3
     # a tone on a level that jumps by 20 mV at the change and decays with 5 ms
-    level = np.where(time < change, 0.0, 0.02 * np.exp(-(time - change) / 5e-3))
-    signal = level + 0.03 * np.sin(2 * np.pi * time / period)
+    level = np.where(time < change, 0.0, sign * 0.02 * np.exp(-(time - change) / 5e-3))
+    signal = 0.5 + level + 0.03 * np.sin(2 * np.pi * time / period)
     excursion, settle = post.resettle(time, signal, period, change)
-    assert excursion == pytest.approx(0.02 * (1 - math.exp(-0.1)) / 0.1, rel=0.05)
+    assert excursion == pytest.approx(0.02 * (1 - math.exp(-0.2)) / 0.2, rel=0.05)
     # 20 mV falls to 1 mV after 5 ms ln(20) = 15 ms, counted at whole periods
-    assert 14e-3 <= settle <= 17e-3
-
-
-def test_resettle_of_a_negative_step():
-    period = 1e-3
-    time = np.arange(0, 60e-3, period / 50)
-    change = 10e-3
-    level = np.where(time < change, 0.0, -0.02 * np.exp(-(time - change) / 5e-3))
-    excursion, settle = post.resettle(time, level + 0.5, period, change)
-    assert excursion > 0.015
     assert 14e-3 <= settle <= 17e-3
 
 

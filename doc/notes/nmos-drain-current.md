@@ -14,6 +14,6 @@ In weak inversion the sg13_lv NMOS carries about 40% more current at V_DS = 1.0 
 - M3 is cascoded by a device whose gate comes from a replica diode stacked on M1. M3 then sits at the V_DS of M1, so the drain dependence and the triode factor of the diode cancel inside the loop.
 - PMOS copies stay simple.
 
-With the fix the core block bench gives (schematic, `signoff sim signoff/hakea_band.toml ccccta_block --corner tt --at upper=0,1 --at top=0,1`) Rx within 1% (200 Hz) and 7% (5 kHz) of the law, Z tracking within 1.3%, and an X offset of 1.3% of I_x at 200 Hz.
+With the fix the core block bench gives (schematic, `signoff sim signoff/hakea_band.toml ccccta_block --corner tt --at upper=0,1 --at top=0,1`) Z tracking within 1.3% and an X offset of 0.7 to 4.6% of I_x at every setting. Rx comes to 0.83 of the law at 200 Hz, 0.99 at 1 kHz and 1.07 at 5 kHz. The low end is the triode slope of M1 and M3, whose V_GS is only about 70 mV at 0.66 nA: the slope of the diode adds to the exponential one, so Rx falls. The stretch row core_rx prints this.
 
 The standalone run of the first revision was not kept.
