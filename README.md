@@ -42,17 +42,17 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet) with estimated wire loads, in the run `signoff run signoff/hakea_band.toml` that .ci/run makes. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C).
+All figures below come from the schematic (no layout is extracted yet) with estimated wire loads, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| f0_law | 0.75 to 1.25 | 0.80 to 1.23, but 1.97 at ff_hot, 200 Hz | missed at ff_hot, 200 Hz |
-| f0_vs_q | at most 5% | 1.1 to 1.8%; no figure at ff_hot, 200 Hz (Q at code 0 is 2.04) | missed at ff_hot, 200 Hz |
-| q_mismatch | 1.5 to 2.7, 50 samples each | 1.497 to 2.376 over 200 samples at tt | missed by one sample |
+| f0_law | 0.75 to 1.25 | 0.94 to 0.99 (tt), 0.80 to 0.88 (ss_cold), 1.05 to 1.22 (ff_hot) but 1.97 at ff_hot, 200 Hz | missed at ff_hot, 200 Hz |
+| f0_vs_q | at most 5% | 0.99 to 1.82%; no figure at ff_hot, 200 Hz (Q at code 0 is 2.04) | missed at ff_hot, 200 Hz |
+| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.497 to 2.376 over 200 samples (tt) | missed by one sample |
 | supply | at most 2 uA | 1.12 uA (tt, 5 kHz, Q = 1) | met |
-| thd | at most -40 dBc | -47.8 to -44.0 dBc (tt) | met |
+| thd | at most -40 dBc | -47.7 to -44.0 dBc (tt), second harmonic -56.1 to -44.8 dBc | met |
 | dr | at least 40 dB | 43.5 dB (tt, upper range, estimate from .noise) | met |
-| function_typical | at most 1.5 dB | 0.32 to 0.72 dB (tt, both ranges) | met |
+| function_typical | at most 1.5 dB | 0.32 and 0.72 dB (tt, lower and upper range) | met |
 | function_corners | at most 3 dB | 0.32 to 2.66 dB | met |
 | stability | at least 45 deg | 75.8 to 82.1 deg, worst loop | met |
 | model_f0, ctrl_*, flow_* | | not built yet | pending |
@@ -61,12 +61,14 @@ Rows of the project's own configuration:
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| q_code0 to q_code3 | within 25% of 4/N | 3.7 to 4.3, 1.84 to 2.05, 1.21 to 1.38, 0.90 to 1.05 | no figure at ff_hot, 200 Hz |
+| q_code0 to q_code3 | within 25% of 4/N | 3.33 to 4.32, 1.84 to 2.05, 1.21 to 1.38, 0.90 to 1.05 | no figure at ff_hot, 200 Hz |
 | ib_range | I_B within 2% at ff_hot | -1.09 to +0.43% | met |
 | vds_margin | at least 0 mV at ss_cold | -102 mV | missed |
-| powerup_c1, powerup_vrefx | at most 10 mV | 0.15 mV and 0.008 mV at most (tt) | met |
+| powerup_c1, powerup_vrefx | at most 10 mV | 0.15 mV and 0.007 mV at most (tt) | met |
 | core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.83 to 1.07, gm 1.00 to 1.08 of the law (tt) | printed |
 | mode_change (stretch) | none | 3.4 mV of c1 shift, 1 ms to resettle (tt) | printed |
+
+At tt with Q set to 2 (code 1) and no mismatch, Q comes to 2.00 to 2.03 at the four settings, and the vref ripple in the thd bench stays at 0.45% of the c1 swing or less.
 
 What is not met or not built is listed in signoff/pending with its reason, and CI prints that list. The design notes in doc/notes/ give the cause and the status of each miss, and doc/design_review.rst keeps the review table.
 

@@ -10,4 +10,4 @@ vref comes to 0.498 V there. The gate of M2 sits one PMOS V_SG (about 0.33 V) be
 
 ## Status
 
-Open. The function still passes at ss_cold (dev_db 2.66 dB in the upper range against 3 dB), but with no margin. Candidates are a wider M2 (lower V_SG), a simple NMOS sink at g2 where its V_DS stays near that of its diode, and a vref that sits higher in the window at ss.
+Open. The function still passes at ss_cold (dev_db 2.66 dB in the upper range against 3 dB, in the sign-off run of .ci/run), but with little margin. Candidates are a wider M2 (lower V_SG), a simple NMOS sink at g2 where its V_DS stays near that of its diode, and a vref that sits higher in the window at ss.
