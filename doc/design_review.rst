@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design by reviewers who had no part in it, and
-again later from the plan and the specification alone. Each finding below has the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it. Bench names are
+The plan of the channel went through a design review before design and a second review later,
+each from the requirements and the plan alone. Each finding below has the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Bench names are
 those of ``signoff/hakea_band.toml``. Findings that the transistors turned up during design are
 at the end.
 
