@@ -4,7 +4,9 @@ Design review
 The plan of the channel went through a design review before design and a second review later,
 each from the requirements and the plan alone. Each finding below has the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Bench names are
-those of ``signoff/hakea_band.toml``. Findings that the transistors turned up during design are
+those of ``signoff/hakea_band.toml``. Every figure in the tables is from the schematic, in the
+bench named beside it (``signoff sim`` at the corner given, or the sign-off run of .ci/run), except
+the ``devices`` figures, which come from single kit devices. Findings that the transistors turned up during design are
 at the end.
 
 First review

@@ -2,11 +2,11 @@
 
 ## Failure
 
-The first core used plain NMOS mirrors. In a standalone ngspice run of that revision at tt, at the bottom of the lower range (I_x = 0.66 nA), the loop-bias copies came out 19% and 44% high, the quiescent X current was 75% of I_x, and Rx was 37% below n U_T/(2 I_x).
+The first core used plain NMOS mirrors. In a standalone ngspice run of that revision's schematic at tt, at the bottom of the lower range (I_x = 0.66 nA), the loop-bias copies came out 19% and 44% high, the quiescent X current was 75% of I_x, and Rx was 37% below n U_T/(2 I_x).
 
 ## Cause
 
-In weak inversion the sg13_lv NMOS carries about 40% more current at V_DS = 1.0 V than at 0.15 V for the same V_GS, even at L = 10 um. The `devices` bench prints this as nmos_drain_gain_pct (42.4% at tt, 44.8% at ss_cold, 38.3% at ff_hot, from `signoff sim signoff/hakea_band.toml devices`). A diode at 0.1 V and its copy at 0.5 to 1.0 V therefore disagree by 20 to 45%. The PMOS changes by less than 1% over the same span.
+In weak inversion the sg13_lv NMOS carries about 40% more current at V_DS = 1.0 V than at 0.15 V for the same V_GS, even at L = 10 um. The `devices` bench, which simulates single kit devices, prints this as nmos_drain_gain_pct (42.4% at tt, 44.8% at ss_cold, 38.3% at ff_hot, from `signoff sim signoff/hakea_band.toml devices`). A diode at 0.1 V and its copy at 0.5 to 1.0 V therefore disagree by 20 to 45%. The PMOS changes by less than 1% over the same span.
 
 ## Fix
 
