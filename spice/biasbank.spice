@@ -1,4 +1,4 @@
-.subckt biasbank imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx vdd vss
+.subckt biasbank imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss
 
 * MASTER MIRROR
 * A finger is a string of eight w=0.5u l=10u rungs at imaster/20. At 35 nA, ff, 70 C a
@@ -59,60 +59,36 @@ xpb1 pb1 pb vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
 xpb2 pb2 pb pb1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
 xpb3 pb pb pb2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
 
-* Each output is a fixed fifth and a steered four fifths on equal fingers.
-* it2, 8 u on 8 + 32 fingers
-xa21 a21 pb vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xa22 a22 pb a21 vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xa23 it2 pb a22 vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xb21 b21 pb vdd vdd sg13_lv_pmos w=4.8u l=10u ng=32
-xb22 b22 pb b21 vdd sg13_lv_pmos w=4.8u l=10u ng=32
-xb23 r2 pb b22 vdd sg13_lv_pmos w=4.8u l=10u ng=32
-xsw2a it2 ub r2 vdd sg13_lv_pmos w=0.15u l=0.3u
-xsw2b vss ui r2 vdd sg13_lv_pmos w=0.15u l=0.3u
+* Every output takes all of its fingers in both ranges, because the cores divide by five
+* in the lower range.
+* it2, 8 u on 40 fingers
+xa21 a21 pb vdd vdd sg13_lv_pmos w=6u l=10u ng=40
+xa22 a22 pb a21 vdd sg13_lv_pmos w=6u l=10u ng=40
+xa23 it2 pb a22 vdd sg13_lv_pmos w=6u l=10u ng=40
 
-* ix1, 3 u on 3 + 12 fingers
-xax11 ax11 pb vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xax12 ax12 pb ax11 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xax13 ix1 pb ax12 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xbx11 bx11 pb vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbx12 bx12 pb bx11 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbx13 rx1 pb bx12 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xswx1a ix1 ub rx1 vdd sg13_lv_pmos w=0.15u l=0.3u
-xswx1b vss ui rx1 vdd sg13_lv_pmos w=0.15u l=0.3u
+* ix1, 3 u on 15 fingers
+xax11 ax11 pb vdd vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xax12 ax12 pb ax11 vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xax13 ix1 pb ax12 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 
-* ix2, 3 u on 3 + 12 fingers
-xax21 ax21 pb vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xax22 ax22 pb ax21 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xax23 ix2 pb ax22 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xbx21 bx21 pb vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbx22 bx22 pb bx21 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbx23 rx2 pb bx22 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xswx2a ix2 ub rx2 vdd sg13_lv_pmos w=0.15u l=0.3u
-xswx2b vss ui rx2 vdd sg13_lv_pmos w=0.15u l=0.3u
+* ix2, 3 u on 15 fingers
+xax21 ax21 pb vdd vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xax22 ax22 pb ax21 vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xax23 ix2 pb ax22 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 
-* ifb, 4 u on 4 + 16 fingers
-xaf1 af1 pb vdd vdd sg13_lv_pmos w=0.6u l=10u ng=4
-xaf2 af2 pb af1 vdd sg13_lv_pmos w=0.6u l=10u ng=4
-xaf3 ifb pb af2 vdd sg13_lv_pmos w=0.6u l=10u ng=4
-xbf1 bf1 pb vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xbf2 bf2 pb bf1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xbf3 rf pb bf2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xswfa ifb ub rf vdd sg13_lv_pmos w=0.15u l=0.3u
-xswfb vss ui rf vdd sg13_lv_pmos w=0.15u l=0.3u
+* ifb, 4 u on 20 fingers
+xaf1 af1 pb vdd vdd sg13_lv_pmos w=3u l=10u ng=20
+xaf2 af2 pb af1 vdd sg13_lv_pmos w=3u l=10u ng=20
+xaf3 ifb pb af2 vdd sg13_lv_pmos w=3u l=10u ng=20
 
 * BANK FOR IT1
-* N groups of imaster/20 into eight fingers, it1 on 3 + 12 fingers, so it1 = 3 N u
+* N groups of imaster/20 into eight fingers, it1 on 15 fingers, so it1 = 3 N u
 xpq1 pq1 pq vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
 xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=1.2u l=10u ng=8
 xpq3 pq pq pq2 vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xat1 at1 pq vdd vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xat2 at2 pq at1 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xat3 it1 pq at2 vdd sg13_lv_pmos w=0.45u l=10u ng=3
-xbt1 bt1 pq vdd vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbt2 bt2 pq bt1 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xbt3 rt pq bt2 vdd sg13_lv_pmos w=1.8u l=10u ng=12
-xswta it1 ub rt vdd sg13_lv_pmos w=0.15u l=0.3u
-xswtb vss ui rt vdd sg13_lv_pmos w=0.15u l=0.3u
+xat1 at1 pq vdd vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xat2 at2 pq at1 vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xat3 it1 pq at2 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 
 * VREF
 * Replicas of P3 and N4 carry one current, and two equal PMOS diodes, each with bulk on
@@ -159,10 +135,10 @@ itian vss tian_in dc 0 ac 0
 * SWITCH DRIVERS
 * Steering switches and their drivers carry the prefix xsw, which the V_DS margin bench leaves out
 * l=1u keeps the off device of each inverter to a few nA at ff, 70 C
-xswu1 ub upper vdd vdd sg13_lv_pmos w=0.6u l=1u
-xswu2 ub upper vss vss sg13_lv_nmos w=0.3u l=1u
-xswu3 ui ub vdd vdd sg13_lv_pmos w=0.6u l=1u
-xswu4 ui ub vss vss sg13_lv_nmos w=0.3u l=1u
+xswu1 lower_sel upper vdd vdd sg13_lv_pmos w=0.6u l=1u
+xswu2 lower_sel upper vss vss sg13_lv_nmos w=0.3u l=1u
+xswu3 upper_sel lower_sel vdd vdd sg13_lv_pmos w=0.6u l=1u
+xswu4 upper_sel lower_sel vss vss sg13_lv_nmos w=0.3u l=1u
 xsw01 q0b q0 vdd vdd sg13_lv_pmos w=0.6u l=1u
 xsw02 q0b q0 vss vss sg13_lv_nmos w=0.3u l=1u
 xsw03 q0i q0b vdd vdd sg13_lv_pmos w=0.6u l=1u
@@ -191,13 +167,8 @@ xcw15 va vss cparasitic c=2f
 xcw16 vb vss cparasitic c=2f
 xcw17 g0 vss cparasitic c=2f
 xcw18 g1 vss cparasitic c=2f
-xcw19 r2 vss cparasitic c=2f
-xcw20 rx1 vss cparasitic c=2f
-xcw21 rx2 vss cparasitic c=2f
-xcw22 rf vss cparasitic c=2f
-xcw23 rt vss cparasitic c=2f
-xcw24 ub vss cparasitic c=3f
-xcw25 ui vss cparasitic c=3f
+xcw24 lower_sel vss cparasitic c=3f
+xcw25 upper_sel vss cparasitic c=3f
 xcw26 q0b vss cparasitic c=2f
 xcw27 q0i vss cparasitic c=2f
 xcw28 q1b vss cparasitic c=2f

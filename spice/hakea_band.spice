@@ -5,11 +5,11 @@ xfol iin x1 vref ifb vdd vss infol
 
 * BIQUAD
 * Y1 sits on vrefx, because Y1 draws the mismatch of its two loop-bias copies and vref carries gate current only
-xcc1 vrefx x1 c1 vss c1 vref ibp c1 ix1 it1 vdd vss ccccta
-xcc2 c1 vrefx vrefx c2 c2 vref ilp c1 ix2 it2 vdd vss ccccta
+xcc1 vrefx x1 c1 vss c1 vref ibp c1 ix1 it1 upper_sel lower_sel vdd vss ccccta
+xcc2 c1 vrefx vrefx c2 c2 vref ilp c1 ix2 it2 upper_sel lower_sel vdd vss ccccta
 
 * BIAS
-xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx vdd vss biasbank
+xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss biasbank
 
 * INTEGRATING CAPACITORS
 * 16 units of 28.8 um square, 1.249 pF each (1.5 fF/um2 plus 40 aF/um of edge)
