@@ -6,7 +6,7 @@
 xdut iin ibp ilp imaster upper q0 q1 vdd 0 hakea_band
 
 * Starting guess for the operating point: without it the lower range can fail to converge
-.nodeset v(xdut.c1)=0.55 v(xdut.c2)=0.55
+.nodeset v(xdut.c1)={vdd/2} v(xdut.c2)={vdd/2} v(xdut.xcc1.g1)={vdd/2+0.05} v(xdut.xcc2.g1)={vdd/2+0.05} v(xdut.xcc1.d1)={vdd-0.15} v(xdut.xcc2.d1)={vdd-0.15}
 
 * MASTER BIAS
 * imaster is set so that the law gives the target f0 at this temperature:

@@ -1,62 +1,81 @@
 .subckt ccccta y x zp zn ip in op on ix it upper lower vdd vss
 * The bias bank feeds the core at the upper range's currents in both ranges. In the lower range
-* every output that sets a filter coefficient is divided by five here, by PMOS fingers only.
+* every output that sets a filter coefficient is divided by five here, by PMOS fingers only:
 * NMOS rungs in series do not divide accurately in this kit (a five-rung stack gave 0.71 of a
 * fifth at ff, 70 C), so no NMOS copy is ever split.
 
 * LOOP BIAS
-* Long NMOS units (0.3u/60u) keep the diode near 4 U_T at 3.3 nA, ff, 70 C. Each copy sits under
-* a cascode from the stacked diode, so copy and diode see one V_DS.
-xbxc ix ix bxm vss sg13_lv_nmos w=1u l=2u
-xbx bxm bxm vss vss sg13_lv_nmos w=0.3u l=60u
-xbx1c g2 ix bx1 vss sg13_lv_nmos w=1u l=2u             ; I_x sink under M2
-xbx1 bx1 bxm vss vss sg13_lv_nmos w=0.3u l=60u
-xbx2c px ix bx2 vss sg13_lv_nmos w=1u l=2u             ; I_x into the PMOS mirror
-xbx2 bx2 bxm vss vss sg13_lv_nmos w=0.3u l=60u
-xbx3c r1 ix bx3 vss sg13_lv_nmos w=1u l=2u             ; I_x into the P3 replica
-xbx3 bx3 bxm vss vss sg13_lv_nmos w=0.3u l=60u
+* NMOS units are self-cascoded stacks: 2.4u/30u over 0.3u/60u. At 3.3 nA, ff, 70 C the stack
+* still copies within 4% from 0.4 V to 0.68 V of drain, and its output conductance is half
+* that of two equal rungs, which matters in the lower range, where every conductance on c1
+* and c2 weighs five times more against the divided gm.
+xbxu ix ix bxm vss sg13_lv_nmos w=2.4u l=30u
+xbxl bxm ix vss vss sg13_lv_nmos w=0.3u l=60u
+xbx1u g2 ix bx1m vss sg13_lv_nmos w=2.4u l=30u          ; I_x sink under M2
+xbx1l bx1m ix vss vss sg13_lv_nmos w=0.3u l=60u
+xbx2u px ix bx2m vss sg13_lv_nmos w=2.4u l=30u          ; I_x into the PMOS mirror
+xbx2l bx2m ix vss vss sg13_lv_nmos w=0.3u l=60u
+xbx3u r1 ix bx3m vss sg13_lv_nmos w=2.4u l=30u          ; I_x into the P3 replica
+xbx3l bx3m ix vss vss sg13_lv_nmos w=0.3u l=60u
+xbx4 fd1 ix vss vss sg13_lv_nmos w=0.3u l=30u           ; follower bias, value not critical
+xbx5 fr1 ix vss vss sg13_lv_nmos w=0.3u l=30u
 xpx px px vdd vdd sg13_lv_pmos w=2u l=4u
-xpx1 d1 px vdd vdd sg13_lv_pmos w=2u l=4u              ; I_x into M1
-xpx2 ta px vdd vdd sg13_lv_pmos w=1u l=4u              ; I_x/2, tail of the regulator
+xpx1 d1 px vdd vdd sg13_lv_pmos w=2u l=4u               ; I_x into M1
+xpx2 ta px vdd vdd sg13_lv_pmos w=1u l=4u               ; I_x/2, tail of the regulator
 
 * TRANSLINEAR LOOP
 * NMOS in isolated p-wells with bulk on source, PMOS bulk on source, so both halves follow
-* exp(dV/(n U_T)). W/L = 1/6 keeps M3 in weak inversion at the 38 nA peak.
-xm1 d1 g1 y y sg13_lv_nmos w=1u l=6u
-xm3 d3 g1 x x sg13_lv_nmos w=1u l=6u
+* exp(dV/(n U_T)). M3 at W/L = 1/3 stays in weak inversion at the 38 nA peak.
+xm1 d1 g1 y y sg13_lv_nmos w=2u l=6u
+xm3 d3 g1 x x sg13_lv_nmos w=2u l=6u
 xiso1 y vdd vss isolbox l=8u w=4u
 xiso3 x vdd vss isolbox l=8u w=4u
-xm2 g2 g2 y y sg13_lv_pmos w=4u l=2u                   ; 3.7 U_T at 3.3 nA, ff, 70 C
-xm4 d4 g2 x x sg13_lv_pmos w=4u l=2u
+xm2 g2 g2 y y sg13_lv_pmos w=8u l=2u                    ; 2.9 U_T at 3.3 nA, ff, 70 C
+xm4 d4 g2 x x sg13_lv_pmos w=8u l=2u
 
 * M1 DRAIN REGULATION
-* At ff, 70 C an NMOS at 3.3 nA sits near V_GS = 25 mV, so M1 cannot be a diode: its drain
-* would sit in triode while M3's drain sits on P3. The amplifier holds d1 at r1, a replica of
-* the P3 level at I_x, and drives g1 wherever that takes (below d1 when hot, above it when
-* cold). M1 and M3 then share V_DS, and both stay saturated at every corner.
-xpr r1 r1 vdd vdd sg13_lv_pmos w=4u l=2u ng=5          ; same fingers as P3
-xaa ma d1 ta ta sg13_lv_pmos w=4u l=2u
-xab g1 r1 ta ta sg13_lv_pmos w=4u l=2u
-xal ma ma vss vss sg13_lv_nmos w=0.3u l=30u
-xal1 g1 ma vss vss sg13_lv_nmos w=0.3u l=30u
-xcc g1 d1 cap_cmim w=5u l=5u                           ; Miller capacitor of the regulation loop
+* At ff, 70 C an NMOS at 3.3 nA sits near V_GS = 0, so a diode-connected M1 would run in
+* triode while M3's drain sits on P3. The amplifier instead holds d1 at r1, a replica of the P3
+* level at I_x, and drives g1 wherever that takes (below d1 when hot, above it when cold), so
+* M1 and M3 share V_DS and both stay saturated at every corner. The followers move both inputs
+* down into the range of the PMOS pair at 1.08 V. xcc splits the poles of g1 and d1.
+xpr r1 r1 vdd vdd sg13_lv_pmos w=4u l=2u ng=5           ; same fingers as P3
+xfa vdd sense fd1 vss sg13_lv_nmos w=4u l=1u
+xfb vdd r1 fr1 vss sg13_lv_nmos w=4u l=1u
+xaa ma fd1 ta ta sg13_lv_pmos w=4u l=2u
+xab g1 fr1 ta ta sg13_lv_pmos w=4u l=2u
+xalu ma ma alm vss sg13_lv_nmos w=0.3u l=60u
+xall alm ma vss vss sg13_lv_nmos w=0.3u l=60u
+xal1u g1 ma al1m vss sg13_lv_nmos w=0.3u l=60u
+xal1l al1m ma vss vss sg13_lv_nmos w=0.3u l=60u
+xcc g1 d1 cap_cmim w=5u l=5u
+
+* Tian probe, plus side on the amplifier input
+vtian sense d1 dc 0 ac 0
+itian vss sense dc 0 ac 0
 
 * X CURRENT MIRRORS
-* PMOS copies need no cascode: their drain dependence is under 1% over 0.5 V.
+* PMOS copies need no cascode: their drain dependence is under 1% over 0.5 V. The NMOS units
+* of N3 and N4 are a quarter of the bias units, because their gates carry the X signal and the
+* phase lag of Z- at f0 raises Q.
 xp3 d3 d3 vdd vdd sg13_lv_pmos w=4u l=2u ng=5
-xp3a n3c d3 vdd vdd sg13_lv_pmos w=4u l=2u ng=5
-xn3c n3c n3c n3 vss sg13_lv_nmos w=1u l=2u
-xn3 n3 n3 vss vss sg13_lv_nmos w=0.3u l=60u
-xn3ac zp n3c n3a vss sg13_lv_nmos w=1u l=2u
-xn3a n3a n3 vss vss sg13_lv_nmos w=0.3u l=60u          ; sinks I3 from Z+
-* N4 takes M4's drain directly, because a stacked diode there would close the window at
-* ss_cold. Its copies sit near the X level instead: the cascode of N4a copies M3 on g1.
-xn4 d4 d4 vss vss sg13_lv_nmos w=0.3u l=60u
+xp3a n3 d3 vdd vdd sg13_lv_pmos w=4u l=2u ng=5
+xn3u n3 n3 n3m vss sg13_lv_nmos w=1.2u l=15u
+xn3l n3m n3 vss vss sg13_lv_nmos w=0.3u l=30u
+xn3au zp n3 n3am vss sg13_lv_nmos w=1.2u l=15u          ; sinks I3 from Z+
+xn3al n3am n3 vss vss sg13_lv_nmos w=0.3u l=30u
+* N4 takes M4's drain directly, because anything stacked on it would close the window at
+* ss_cold. N4a feeds P4 through a cascode on g1, which holds its drain near the X level like
+* the drain of N4b.
+xn4u d4 d4 n4m vss sg13_lv_nmos w=1.2u l=15u
+xn4l n4m d4 vss vss sg13_lv_nmos w=0.3u l=30u
 xn4ac p4 g1 n4a vss sg13_lv_nmos w=1u l=6u
-xn4a n4a d4 vss vss sg13_lv_nmos w=0.3u l=60u
-xn4b zn d4 vss vss sg13_lv_nmos w=0.3u l=60u           ; sinks I4 from Z-
+xn4au n4a d4 n4am vss sg13_lv_nmos w=1.2u l=15u
+xn4al n4am d4 vss vss sg13_lv_nmos w=0.3u l=30u
+xn4bu zn d4 n4bm vss sg13_lv_nmos w=1.2u l=15u          ; sinks I4 from Z-
+xn4bl n4bm d4 vss vss sg13_lv_nmos w=0.3u l=30u
 xp4 p4 p4 vdd vdd sg13_lv_pmos w=4u l=2u ng=5
-xp4a zp p4 vdd vdd sg13_lv_pmos w=4u l=2u ng=5         ; sources I4 into Z+
+xp4a zp p4 vdd vdd sg13_lv_pmos w=4u l=2u ng=5          ; sources I4 into Z+
 
 * Z- DIVISION
 * Z- = I3 - I4 in the upper range and I3/5 + 4 I4/5 - I4 in the lower range, so four fingers
@@ -70,17 +89,17 @@ xswp4a zn upper sp4 vdd sg13_lv_pmos w=0.3u l=0.3u
 xswp4b vss lower sp4 vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * OTA TAIL
-xntc it it ntm vss sg13_lv_nmos w=2u l=2u
-xnt ntm ntm vss vss sg13_lv_nmos w=0.6u l=60u ng=2
-xntac sa it nta vss sg13_lv_nmos w=1u l=2u
-xnta nta ntm vss vss sg13_lv_nmos w=0.3u l=60u
-xntbc sb it ntb vss sg13_lv_nmos w=1u l=2u
-xntb ntb ntm vss vss sg13_lv_nmos w=0.3u l=60u
 * The output sinks are the same units as the two tails, so each carries I_a + I_b
-xnopc op it nop vss sg13_lv_nmos w=2u l=2u
-xnop nop ntm vss vss sg13_lv_nmos w=0.6u l=60u ng=2
-xnonc on it non vss sg13_lv_nmos w=2u l=2u
-xnon non ntm vss vss sg13_lv_nmos w=0.6u l=60u ng=2
+xntu it it ntm vss sg13_lv_nmos w=4.8u l=30u ng=2
+xntl ntm it vss vss sg13_lv_nmos w=0.6u l=60u ng=2
+xntau sa it ntam vss sg13_lv_nmos w=2.4u l=30u
+xntal ntam it vss vss sg13_lv_nmos w=0.3u l=60u
+xntbu sb it ntbm vss sg13_lv_nmos w=2.4u l=30u
+xntbl ntbm it vss vss sg13_lv_nmos w=0.3u l=60u
+xnopu op it nopm vss sg13_lv_nmos w=4.8u l=30u ng=2
+xnopl nopm it vss vss sg13_lv_nmos w=0.6u l=60u ng=2
+xnonu on it nonm vss sg13_lv_nmos w=4.8u l=30u ng=2
+xnonl nonm it vss vss sg13_lv_nmos w=0.6u l=60u ng=2
 
 * DOUBLET INPUT PAIRS
 * Units of 2u/2u in the ratio 11:3 (3.67 against 2 + sqrt 3), so k = 1.485
@@ -121,6 +140,6 @@ xc13 p4 vss cparasitic c=3f
 xc14 d1 vss cparasitic c=3f
 xc15 r1 vss cparasitic c=2f
 xc16 ta vss cparasitic c=2f
-xc17 bxm vss cparasitic c=2f
-xc18 ntm vss cparasitic c=3f
+xc17 ix vss cparasitic c=2f
+xc18 it vss cparasitic c=3f
 .ends ccccta
