@@ -25,13 +25,13 @@ xpx2 ta px vdd vdd sg13_lv_pmos w=1u l=4u               ; I_x/2, tail of the reg
 
 * TRANSLINEAR LOOP
 * NMOS in isolated p-wells with bulk on source, PMOS bulk on source, so both halves follow
-* exp(dV/(n U_T)). M3 at W/L = 1/3 stays in weak inversion at the 38 nA peak.
-xm1 d1 g1 y y sg13_lv_nmos w=2u l=6u
-xm3 d3 g1 x x sg13_lv_nmos w=2u l=6u
+* exp(dV/(n U_T)). M3 at W/L = 1/2 stays in weak inversion at the 38 nA peak.
+xm1 d1 g1 y y sg13_lv_nmos w=3u l=6u
+xm3 d3 g1 x x sg13_lv_nmos w=3u l=6u
 xiso1 y vdd vss isolbox l=8u w=4u
 xiso3 x vdd vss isolbox l=8u w=4u
-xm2 g2 g2 y y sg13_lv_pmos w=8u l=2u                    ; 2.9 U_T at 3.3 nA, ff, 70 C
-xm4 d4 g2 x x sg13_lv_pmos w=8u l=2u
+xm2 g2 g2 y y sg13_lv_pmos w=12u l=2u                   ; 2.7 U_T at 3.3 nA, ff, 70 C
+xm4 d4 g2 x x sg13_lv_pmos w=12u l=2u
 
 * M1 DRAIN REGULATION
 * At ff, 70 C an NMOS at 3.3 nA sits near V_GS = 0, so a diode-connected M1 would run in
@@ -40,10 +40,10 @@ xm4 d4 g2 x x sg13_lv_pmos w=8u l=2u
 * M1 and M3 share V_DS and both stay saturated at every corner. The followers move both inputs
 * down into the range of the PMOS pair at 1.08 V. xcc splits the poles of g1 and d1.
 xpr r1 r1 vdd vdd sg13_lv_pmos w=4u l=2u ng=5           ; same fingers as P3
-xfa vdd sense fd1 vss sg13_lv_nmos w=4u l=1u
-xfb vdd r1 fr1 vss sg13_lv_nmos w=4u l=1u
-xaa ma fd1 ta ta sg13_lv_pmos w=4u l=2u
-xab g1 fr1 ta ta sg13_lv_pmos w=4u l=2u
+xfa vdd sense fd1 vss sg13_lv_nmos w=8u l=1u
+xfb vdd r1 fr1 vss sg13_lv_nmos w=8u l=1u
+xaa ma fd1 ta ta sg13_lv_pmos w=3u l=2u
+xab g1 fr1 ta ta sg13_lv_pmos w=3u l=2u
 xalu ma ma alm vss sg13_lv_nmos w=0.3u l=60u
 xall alm ma vss vss sg13_lv_nmos w=0.3u l=60u
 xal1u g1 ma al1m vss sg13_lv_nmos w=0.3u l=60u
