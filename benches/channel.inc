@@ -5,7 +5,10 @@
 
 xdut iin ibp ilp imaster upper q0 q1 vdd 0 hakea_band
 
-* Starting guess for the operating point: without it the lower range can fail to converge
+* Starting guess for the operating point: without it the lower range can fail to converge. The
+* regulation loops of the cores also need more than the default 100 Newton iterations from some
+* starting guesses.
+.option itl1=1000
 .nodeset v(xdut.c1)={vdd/2} v(xdut.c2)={vdd/2} v(xdut.xcc1.g1)={vdd/2+0.05} v(xdut.xcc2.g1)={vdd/2+0.05} v(xdut.xcc1.d1)={vdd-0.15} v(xdut.xcc2.d1)={vdd-0.15}
 
 * MASTER BIAS
