@@ -27,26 +27,26 @@ xs7 s6 nb s7 vss sg13_lv_nmos w=3u l=10u ng=6
 xs8 s7 nb vss vss sg13_lv_nmos w=3u l=10u ng=6
 
 * bank feed, imaster/10
-xtb tb nb s1 vss sg13_lv_nmos w=1u l=10u ng=2
-xcb2 cb imaster tb vss sg13_lv_nmos w=1u l=10u ng=2
-xcb1 pb imaster cb vss sg13_lv_nmos w=1u l=10u ng=2
+xtb tb nb s1 vss sg13_lv_nmos w=2u l=20u ng=2
+xcb2 cb imaster tb vss sg13_lv_nmos w=2u l=20u ng=2
+xcb1 pb imaster cb vss sg13_lv_nmos w=2u l=20u ng=2
 
 * Q base group, imaster/20
-xtq tq nb s1 vss sg13_lv_nmos w=0.5u l=10u
-xcq2 cq imaster tq vss sg13_lv_nmos w=0.5u l=10u
-xcq1 pq imaster cq vss sg13_lv_nmos w=0.5u l=10u
+xtq tq nb s1 vss sg13_lv_nmos w=1u l=20u
+xcq2 cq imaster tq vss sg13_lv_nmos w=1u l=20u
+xcq1 pq imaster cq vss sg13_lv_nmos w=1u l=20u
 
 * Q group of q0, imaster/20
-xt0 t0 nb s1 vss sg13_lv_nmos w=0.5u l=10u
-xc02 c0 imaster t0 vss sg13_lv_nmos w=0.5u l=10u
-xc01 g0 imaster c0 vss sg13_lv_nmos w=0.5u l=10u
+xt0 t0 nb s1 vss sg13_lv_nmos w=1u l=20u
+xc02 c0 imaster t0 vss sg13_lv_nmos w=1u l=20u
+xc01 g0 imaster c0 vss sg13_lv_nmos w=1u l=20u
 xsw0a pq q0i g0 vss sg13_lv_nmos w=0.15u l=0.3u
 xsw0b vdd q0b g0 vss sg13_lv_nmos w=0.15u l=0.3u
 
 * Q group of q1, imaster/10
-xt1 t1 nb s1 vss sg13_lv_nmos w=1u l=10u ng=2
-xc12 c1 imaster t1 vss sg13_lv_nmos w=1u l=10u ng=2
-xc11 g1 imaster c1 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1 t1 nb s1 vss sg13_lv_nmos w=2u l=20u ng=2
+xc12 c1 imaster t1 vss sg13_lv_nmos w=2u l=20u ng=2
+xc11 g1 imaster c1 vss sg13_lv_nmos w=2u l=20u ng=2
 xsw1a pq q1i g1 vss sg13_lv_nmos w=0.15u l=0.3u
 xsw1b vdd q1b g1 vss sg13_lv_nmos w=0.15u l=0.3u
 

@@ -3,7 +3,7 @@
 These are traps of ngspice with the kit models, not design failures, but each cost a run.
 
 - floor() inside a B-source expression is not the integer part (in a standalone ngspice run, not kept, floor(1.5) came out near 1.25). The control bits of the benches are therefore computed as .param values.
-- A few mismatch samples of the lower range found no operating point: every gmin and source step failed and the transient fallback ended in NaN. A shunt of 1e13 Ohm on every node (rshunt, at most 0.1 pA a node) together with gmin of 1e-14 (a hundred times below the default) lets them converge, and both are set for every bench in the sign-off configuration.
+- A few mismatch samples of the lower range found no operating point: every gmin and source step failed and the transient fallback ended in NaN. A shunt of 1e13 Ohm on every node (rshunt, at most 0.1 pA a node) together with gmin of 1e-14 (a hundred times below the default) let them converge on the first core. On the core with regulated M1 drains, one of the 48 operating points of f0_vs_q (ss_cold, tt and ff_hot, four settings, four Q codes; tt, top=1, lower range, code 3) still failed with that shunt, and with or without the channel's .nodeset. With rshunt at 1e12 Ohm (1 pA at 1 V) all 48 converge, and so do they without .nodeset at gmin 1e-12; the sign-off configuration now sets rshunt=1e12 for every bench.
 - The lower range did not always converge without a starting guess. The channel bench sets c1 and c2 to 0.55 V by .nodeset.
 - Power-up with uic stopped at the first time point with "timestep too small" in the isolbox diodes. The benches instead ramp the supply over 1 ms from an all-off operating point, with imaster following the supply.
 - A range edge written as a B-source expression gave the simulator no breakpoint, and the mode-change run stopped at the edge. The edge is a PWL source now.
