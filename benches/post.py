@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 Q_TOLERANCE = 0.25          # each Q code within 25% of 4/N, or f0_vs_q gives no figure
-SETTLE_TOLERANCE = 0.01     # period amplitude within 1% of the last period
+SETTLE_TOLERANCE = 0.01     # period amplitude within 1% of the window's
+SETTLED_PERIODS = 2         # whole periods before the window that must already be within tolerance
 RESETTLE_TOLERANCE = 1e-3   # c1 period mean within 1 mV of its final value
 LOOP_PROBES = ("follower", "vrefx")
 
@@ -37,6 +39,13 @@ def read_table(path, columns):
     return np.array(rows)
 
 
+def read_text(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        return handle.read()
+
+
 # F0 AGAINST Q
 
 def f0_vs_q(table):
@@ -60,30 +69,45 @@ def f0_vs_q(table):
 
 # SETTLING
 
-def settle_time(time, signal, period):
-    """Time after which the amplitude of every whole period stays within tolerance of the last."""
-    if period <= 0 or time[-1] - time[0] < 2 * period:
-        raise MeasureError("settle: the record holds fewer than two periods")
+def settle_time(time, signal, period, window):
+    """Start of the trailing run of whole periods whose amplitudes lie within tolerance of the
+    window's. Periods are counted back from the window, which is the last whole period."""
+    if period <= 0:
+        raise MeasureError("settle: the period must be positive")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("settle: time must rise")
-    starts = np.arange(time[0], time[-1] - period * (1 - 1e-9), period)
+    slack = 1e-4 * period
+    if window < time[0] - slack or window + period > time[-1] + slack:
+        raise MeasureError("settle: the window is not a whole period of the record")
+    count = int(math.floor((window - time[0] + slack) / period)) + 1
+    if count < SETTLED_PERIODS + 1:
+        raise MeasureError(f"settle: the record holds fewer than {SETTLED_PERIODS} whole periods before the window")
+    starts = window - period * np.arange(count)
     amplitudes = []
     for start in starts:
-        window = (time >= start) & (time <= start + period)
-        if window.sum() < 8:
+        inside = (time >= start - slack) & (time <= start + period + slack)
+        if inside.sum() < 8:
             raise MeasureError("settle: fewer than 8 points in a period")
-        chunk = signal[window]
+        chunk = signal[inside]
         amplitudes.append(0.5 * (chunk.max() - chunk.min()))
-    amplitudes = np.array(amplitudes)
-    final = amplitudes[-1]
-    if final <= 0:
-        raise MeasureError("settle: no signal in the last period")
-    outside = np.nonzero(np.abs(amplitudes / final - 1) > SETTLE_TOLERANCE)[0]
-    if outside.size == 0:
-        return starts[0]
-    if outside[-1] == len(starts) - 1:
-        raise MeasureError("settle: the last period differs from itself")
-    return starts[outside[-1] + 1]
+    reference = amplitudes[0]
+    if reference <= 0:
+        raise MeasureError("settle: no signal in the window")
+    settled = starts[0]
+    for start, amplitude in zip(starts[1:], amplitudes[1:]):
+        if abs(amplitude / reference - 1) > SETTLE_TOLERANCE:
+            break
+        settled = start
+    return settled
+
+
+def check_settled(settled, window, period):
+    """The window counts only when whole periods before it already lie within tolerance."""
+    latest = window - SETTLED_PERIODS * period
+    if settled > latest + 1e-4 * period:
+        raise MeasureError(f"not settled: within {100 * SETTLE_TOLERANCE:g}% of the window's amplitude only "
+                           f"from {1e3 * settled:.4g} ms, and {SETTLED_PERIODS} periods before the window "
+                           f"begin at {1e3 * latest:.4g} ms")
 
 
 def period_means(time, signal, period, start):
@@ -119,12 +143,11 @@ def resettle(time, signal, period, change):
 
 # OPERATING POINT
 
-DIODE_TOLERANCE = 5e-3      # |V_GS - V_DS| below this marks a diode-connected device
-SWITCH_MARK = ".xsw"        # steering switches and their drivers run in triode by design
-# The margin is taken over the two cores, whose window is the tight one. The bias bank and the
-# follower build long devices from series rungs, whose inner rungs sit in triode by design.
-CORE_PREFIX = "n.xdut.xcc"
+SWITCH_MARK = "xsw"         # instance prefix of steering switches and their drivers, in triode by design
 OFF_SHARE = 1e-3            # below this share of the largest current a device is off (Z1- sits on vss)
+BLOCKS = ("xdut.xcc1", "xdut.xcc2", "xdut.xfol", "xdut.xbias")
+MIN_INSTANTS = 16
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
 def device_table(text):
@@ -155,22 +178,118 @@ def device_table(text):
     return devices
 
 
-def worst_margin(devices, prefix=CORE_PREFIX):
-    """Smallest V_DS - V_DSsat over the devices under prefix that conduct and are neither diodes
-    nor switches."""
+def snapshots(text):
+    """(time, device table) for each 'instant T' line and the show output that follows it."""
+    taken = []
+    for block in re.split(r"(?m)^instant\b", text)[1:]:
+        first, _, rest = block.partition("\n")
+        try:
+            time = float(first)
+        except ValueError:
+            raise MeasureError(f"show: garbled instant line: instant{first}")
+        taken.append((time, device_table(rest)))
+    if not taken:
+        raise MeasureError("show: no instant found")
+    return taken
+
+
+def connections(text):
+    """Drain, gate, source, bulk and polarity of every MOS device, from ngspice 'listing e'."""
+    devices = {}
+    for line in text.splitlines():
+        match = LISTING_LINE.match(line)
+        if not match:
+            continue
+        name, drain, gate, source, bulk, model = match.groups()
+        kind = model.split(":")[-1].lower()
+        polarity = "n" if "nmos" in kind else "p" if "pmos" in kind else None
+        if polarity:
+            devices[name] = {"drain": drain, "gate": gate, "source": source, "bulk": bulk,
+                             "polarity": polarity}
+    if not devices:
+        raise MeasureError("listing: no MOS device found")
+    return devices
+
+
+def full_name(short, names):
+    """show cuts device names short; the listing gives the whole name, which must be unique."""
+    if short in names:
+        return short
+    found = [name for name in names if name.startswith(short)]
+    if len(found) != 1:
+        raise MeasureError(f"show: {short} matches {len(found)} devices of the listing")
+    return found[0]
+
+
+def inner_rungs(devices):
+    """Rungs of a series stack other than its output rung: a device whose drain is the source of
+    another device of the same polarity on the same gate."""
+    sources = {(device["polarity"], device["gate"], device["source"]) for device in devices.values()}
+    return {name for name, device in devices.items()
+            if device["drain"] != device["source"]
+            and (device["polarity"], device["gate"], device["drain"]) in sources}
+
+
+def left_out(name, device, values, largest, inner):
+    """Why a device takes no part in the margin, or None.
+
+    A diode holds V_DS at its own V_GS, and the switches and their drivers run in triode by design.
+    Inner rungs of a stack are parts of one long device and sit in triode by design, while its
+    output rung sees the load. A device that carries no current has no window to keep.
+    """
+    if any(part.startswith(SWITCH_MARK) for part in name.split(".")[1:-1]):
+        return "switch"
+    if device["drain"] == device["gate"]:
+        return "diode"
+    if name in inner:
+        return "inner rung"
+    if abs(values["ids"]) < OFF_SHARE * largest:
+        return "off"
+    return None
+
+
+def worst_margin(devices, taken, blocks=BLOCKS):
+    """Smallest V_DS - V_DSsat over every instant and every device of the blocks that is not left out.
+    Returns margin, device, instant and the count of devices left out by reason."""
+    inner = inner_rungs(devices)
     worst = None
-    largest = max(abs(values["ids"]) for values in devices.values())
-    for name, values in devices.items():
-        if not name.startswith(prefix) or SWITCH_MARK in name:
-            continue
-        if abs(values["vgs"] - values["vds"]) < DIODE_TOLERANCE or abs(values["ids"]) < OFF_SHARE * largest:
-            continue
-        margin = values["vds"] - values["vdss"]
-        if worst is None or margin < worst[0]:
-            worst = (margin, name)
-    if worst is None:
-        raise MeasureError("show: every device was left out")
-    return worst
+    covered = set()
+    reasons = {}
+    for time, table in taken:
+        named = {}
+        for short, values in table.items():
+            if any(short.startswith(f"n.{block}.") for block in blocks):
+                named[full_name(short, devices)] = values
+        if not named:
+            raise MeasureError(f"show: no device of {', '.join(blocks)} at {time:.6g} s")
+        largest = max(abs(values["ids"]) for values in named.values())
+        for name, values in named.items():
+            reason = left_out(name, devices[name], values, largest, inner)
+            if reason:
+                reasons.setdefault(reason, set()).add(name)
+                continue
+            covered.add(name)
+            margin = values["vds"] - values["vdss"]
+            if worst is None or margin < worst[0]:
+                worst = (margin, name, time)
+    for block in blocks:
+        if not any(name.startswith(f"n.{block}.") for name in covered):
+            raise MeasureError(f"no device of {block} takes part in the margin")
+    counts = {reason: len(names - covered) for reason, names in reasons.items() if names - covered}
+    return worst[0], worst[1], worst[2], len(covered), counts
+
+
+def whole_period(times, period, start):
+    """The instants must cover one period from start, evenly enough to catch its worst point."""
+    times = np.sort(np.array(times))
+    if len(times) < MIN_INSTANTS:
+        raise MeasureError(f"show: {len(times)} instants, at least {MIN_INSTANTS} needed")
+    slack = 1e-4 * period
+    if times[0] < start - slack or times[-1] > start + period + slack:
+        raise MeasureError("show: an instant lies outside the period after the window opens")
+    gaps = np.diff(np.concatenate([times, [times[0] + period]]))
+    if gaps.max() > 1.5 * period / len(times):
+        raise MeasureError(f"show: a gap of {gaps.max() / period:.3g} period between instants")
 
 
 # FUNCTION
@@ -227,8 +346,9 @@ def phase_margin(frequency, loop_gain):
     return margin, crossover
 
 
-def loop_margin(table):
-    """Rows as wrdata writes v1 i1 v2 i2: a frequency column and re, im before each vector."""
+def loop_response(table):
+    """Frequency and loop gain from rows as wrdata writes v1 i1 v2 i2: a frequency column and
+    re, im before each vector."""
     frequency = table[:, 0]
     for column in (3, 6, 9):
         if not np.allclose(table[:, column], frequency, rtol=1e-9):
@@ -237,7 +357,11 @@ def loop_margin(table):
     i1 = table[:, 4] + 1j * table[:, 5]
     v2 = table[:, 7] + 1j * table[:, 8]
     i2 = table[:, 10] + 1j * table[:, 11]
-    return phase_margin(frequency, tian_loop_gain(v1, i1, v2, i2))
+    return frequency, tian_loop_gain(v1, i1, v2, i2)
+
+
+def loop_margin(table):
+    return phase_margin(*loop_response(table))
 
 
 # BENCH ENTRY POINTS
@@ -255,26 +379,28 @@ def run(bench, folder):
         period = read_table(os.path.join(folder, "period.dat"), 1)[0, 0]
         record = read_table(os.path.join(folder, "record.dat"), 2)
         window = read_table(os.path.join(folder, "window.dat"), 1)[0, 0]
-        settled = settle_time(record[:, 0], record[:, 1], period)
+        settled = settle_time(record[:, 0], record[:, 1], period, window)
         out.append(f"settle_ms = {1e3 * settled:.5g}")
-        if settled > window:
-            raise MeasureError(f"not settled at {1e3 * settled:.4g} ms, window opens at "
-                               f"{1e3 * window:.4g} ms")
+        check_settled(settled, window, period)
         if bench == "function":
             tones = read_table(os.path.join(folder, "tones.dat"), 3)
             out.append(f"dev_db = {function_deviation(tones):.5g}")
     elif bench == "vds_margin":
-        worst = None
-        for phase in ("positive", "negative"):
-            path = os.path.join(folder, f"show_{phase}.txt")
-            if not os.path.isfile(path):
-                raise MeasureError(f"{path}: missing")
-            with open(path) as handle:
-                margin = worst_margin(device_table(handle.read()))
-            if worst is None or margin[0] < worst[0]:
-                worst = margin
-        print(f"worst device: {worst[1]}", file=sys.stderr)
-        out.append(f"vds_margin_mv = {1e3 * worst[0]:.5g}")
+        period = read_table(os.path.join(folder, "period.dat"), 1)[0, 0]
+        window = read_table(os.path.join(folder, "window.dat"), 1)[0, 0]
+        record = read_table(os.path.join(folder, "record.dat"), 2)
+        settled = settle_time(record[:, 0], record[:, 1], period, window)
+        out.append(f"settle_ms = {1e3 * settled:.5g}")
+        check_settled(settled, window, period)
+        devices = connections(read_text(os.path.join(folder, "listing.txt")))
+        taken = snapshots(read_text(os.path.join(folder, "show.txt")))
+        whole_period([time for time, _ in taken], period, window)
+        margin, name, time, count, left = worst_margin(devices, taken)
+        print(f"worst device: {name}, {(time - window) / period:.3f} of a period after the window opens",
+              file=sys.stderr)
+        print(f"{count} devices measured over {len(taken)} instants; left out: " +
+              ", ".join(f"{number} {reason}" for reason, number in sorted(left.items())), file=sys.stderr)
+        out.append(f"vds_margin_mv = {1e3 * margin:.5g}")
     elif bench == "mode_change":
         period = read_table(os.path.join(folder, "period.dat"), 1)[0, 0]
         change = read_table(os.path.join(folder, "toggle.dat"), 1)[0, 0]
@@ -285,9 +411,12 @@ def run(bench, folder):
     elif bench == "stability":
         margins = []
         for probe in LOOP_PROBES:
-            margin, crossover = loop_margin(read_table(os.path.join(folder, f"loop_{probe}.dat"), 12))
+            frequency, loop_gain = loop_response(read_table(os.path.join(folder, f"loop_{probe}.dat"), 12))
+            margin, crossover = phase_margin(frequency, loop_gain)
             out.append(f"pm_{probe}_deg = {margin:.5g}")
             out.append(f"fc_{probe}_hz = {crossover:.5g}")
+            if probe == "follower":
+                out.append(f"loop_gain_{probe} = {abs(loop_gain[0]):.5g}")
             margins.append(margin)
         out.append(f"pm_deg = {min(margins):.5g}")
     else:

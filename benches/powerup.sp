@@ -8,15 +8,20 @@ Power-up from a supply ramp with no input, Q of 1 and 1.33, Z2+ gain moved by mi
 .csparam zgain_v = {zgain}
 .option num_threads=1
 .option method=gear reltol=1e-4 abstol=1e-15
+* Once a device has been altered, ngspice finds no operating point at vdd = 0 at ss, 0 C with the
+* channel's gmin of 1e-14, and a start from every node at 0 V (uic) stalls on the isolation diodes.
+* gmin of 1e-12 passes 1 pA a volt, against nA branch currents.
+.option gmin=1e-12
 
 vdd vdd 0 pwl(0 0 1m {vdd})
 isig src iin dc 0
 
 .control
 save xdut.c1 xdut.c2 xdut.vrefx xdut.vref
-* Both devices of the Z2+ output of the second core scaled together, as a mismatch extreme
-let wp = 8e-6*zgain_v
-let wn = 1e-6*zgain_v
+* Both devices of the Z2+ output of the second core scaled together, as a mismatch extreme.
+* The nominal widths are read from the netlist, so the scaling follows a resized core.
+let wp = @n.xdut.xcc2.xp4a.nsg13_lv_pmos[w]*zgain_v
+let wn = @n.xdut.xcc2.xn3a.nsg13_lv_nmos[w]*zgain_v
 alter @n.xdut.xcc2.xp4a.nsg13_lv_pmos[w] = $&wp
 alter @n.xdut.xcc2.xn3a.nsg13_lv_nmos[w] = $&wn
 let tstop = 12/ftarget_v

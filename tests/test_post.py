@@ -55,43 +55,72 @@ def test_f0_vs_q_needs_all_four_codes():
 
 # SETTLING
 
+def deck_record(folder, envelope, periods=20, period=1e-3, bench="thd"):
+    """A record as thd and function write it, with the window on the last whole period."""
+    tstop = periods * period
+    time = np.linspace(0, tstop, periods * 100 + 1)
+    write(folder / "record.dat", np.column_stack([time, envelope(time) * np.sin(2 * np.pi * time / period)]))
+    write(folder / "period.dat", [[period]])
+    write(folder / "window.dat", [[tstop - period]])
+    write(folder / "tones.dat", [[ratio, 1.0, post.ideal_bandpass(ratio, 2.0)] for ratio in (0.25, 1, 4)])
+    return post.run(bench, str(folder))
+
+
 def test_settle_time_of_a_rising_tone():
     period = 1e-3
-    tau = 2e-3
-    time = np.arange(0, 40e-3, period / 100)
-    signal = (1 - np.exp(-time / tau)) * np.sin(2 * np.pi * time / period)
-    settled = post.settle_time(time, signal, period)
-    # the amplitude is within 1% of the end after tau ln(100) = 9.2 ms, taken at whole periods
+    time = np.linspace(0, 40e-3, 4001)
+    signal = (1 - np.exp(-time / 2e-3)) * np.sin(2 * np.pi * time / period)
+    settled = post.settle_time(time, signal, period, 39e-3)
+    # within 1% of the end after tau ln(100) = 9.2 ms, taken at whole periods
     assert 8e-3 <= settled <= 10e-3
 
 
 def test_settle_time_of_a_late_step():
     period = 1e-3
-    time = np.arange(0, 20e-3, period / 100)
+    time = np.linspace(0, 20e-3, 2001)
     amplitude = np.where(time < 12e-3, 0.5, 1.0)
-    settled = post.settle_time(time, amplitude * np.sin(2 * np.pi * time / period), period)
-    assert settled == pytest.approx(12e-3, abs=1.1e-3)
+    settled = post.settle_time(time, amplitude * np.sin(2 * np.pi * time / period), period, 19e-3)
+    assert settled == pytest.approx(12e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("bench", ["thd", "function"])
+def test_a_record_still_growing_fails_in_the_decks_window(tmp_path, bench):
+    # 2% a period: the last period against itself would pass, the two before it do not
+    with pytest.raises(post.MeasureError, match="not settled"):
+        deck_record(tmp_path, lambda time: 1.02 ** (time / 1e-3), bench=bench)
+
+
+@pytest.mark.parametrize("bench", ["thd", "function"])
+def test_a_settled_record_passes_in_the_decks_window(tmp_path, bench):
+    lines = deck_record(tmp_path, lambda time: 1 - np.exp(-time / 2e-3), bench=bench)
+    settle_ms = float(lines[0].split("=")[1])
+    assert lines[0].startswith("settle_ms")
+    assert 8 <= settle_ms <= 10
+
+
+@pytest.mark.parametrize("periods_before, passes", [(1, False), (2, True), (3, True)])
+def test_two_whole_periods_before_the_window_must_be_settled(tmp_path, periods_before, passes):
+    step = 19e-3 - periods_before * 1e-3
+
+    def envelope(time):
+        return np.where(time < step, 0.5, 1.0)
+
+    if passes:
+        assert deck_record(tmp_path, envelope, bench="thd")[0] == f"settle_ms = {1e3 * step:.5g}"
+    else:
+        with pytest.raises(post.MeasureError, match="not settled"):
+            deck_record(tmp_path, envelope, bench="thd")
 
 
 def test_settle_refuses_a_short_or_garbled_record(tmp_path):
     with pytest.raises(post.MeasureError):
-        post.settle_time(np.array([0.0, 1e-4]), np.array([0.0, 1.0]), 1e-3)
+        post.settle_time(np.array([0.0, 1e-4]), np.array([0.0, 1.0]), 1e-3, 0.0)
+    time = np.linspace(0, 10e-3, 1001)
+    with pytest.raises(post.MeasureError):
+        post.settle_time(time, np.sin(2 * np.pi * time / 1e-3), 1e-3, 9.5e-3)  # window past the end
     (tmp_path / "record.dat").write_text("0 1\n1e-3 oops\n")
     with pytest.raises(post.MeasureError):
         post.read_table(str(tmp_path / "record.dat"), 2)
-
-
-def test_thd_fails_when_the_window_opens_before_settling(tmp_path):
-    period = 1e-3
-    time = np.arange(0, 20e-3, period / 100)
-    amplitude = np.where(time < 15e-3, 0.5, 1.0)
-    write(tmp_path / "record.dat", np.column_stack([time, amplitude * np.sin(2 * np.pi * time / period)]))
-    write(tmp_path / "period.dat", [[period]])
-    write(tmp_path / "window.dat", [[10e-3]])
-    with pytest.raises(post.MeasureError):
-        post.run("thd", str(tmp_path))
-    write(tmp_path / "window.dat", [[19e-3]])
-    assert post.run("thd", str(tmp_path))[0].startswith("settle_ms = 15")
 
 
 # FUNCTION
@@ -158,8 +187,8 @@ def test_loop_refuses_vectors_on_different_axes():
 def test_stability_takes_the_worse_loop(tmp_path):
     frequency = np.logspace(1, 7, 601)
     s = 2j * np.pi * frequency
-    for probe, second_pole in zip(post.LOOP_PROBES, (1e5, 1e6)):
-        loop_gain = 100 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
+    for probe, gain, second_pole in zip(post.LOOP_PROBES, (100, 50), (1e5, 1e6)):
+        loop_gain = gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
         # with i1 = v2 = i2 = 0 the formula reduces to T = -1/(1 - 1/v1)
         d = 1 / (1 + 1 / loop_gain)
         columns = [frequency, d.real, d.imag, frequency, 0 * frequency, 0 * frequency,
@@ -169,6 +198,9 @@ def test_stability_takes_the_worse_loop(tmp_path):
     worst = float(lines[-1].split("=")[1])
     assert lines[-1].startswith("pm_deg")
     assert worst == pytest.approx(52.56, abs=0.1)
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["loop_gain_follower"]) == pytest.approx(100, rel=1e-3)
+    assert "loop_gain_vrefx" not in figures
 
 
 # COMMAND LINE
@@ -211,52 +243,199 @@ SHOW = """ PSP103VA: A simulator independent device loaded with OSDI
         vgs              0.10               0.20              1.100
        vdss              0.10               0.10              0.050
         ids              1e-9               1e-9              1e-9
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.x.xc.nsg13_lv_pm
-      model x.xc:sg13g2_lv_pmo
-        vds              0.15
-        vgs              0.30
-       vdss              0.11
-        ids              2e-9
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.x.xoff.nsg13_lv_nm
-      model x.xoff:sg13g2_lv_nmo
-        vds              0.0
-        vgs              0.4
-       vdss              0.11
-        ids              0.0
 """
 
 
-def test_worst_margin_skips_diodes_and_switches():
-    margin, name = post.worst_margin(post.device_table(SHOW), prefix="n.x.")
-    assert name == "n.x.xc.nsg13_lv_pm"
-    assert margin == pytest.approx(0.04)
-
-
-def test_worst_margin_in_both_orders():
+def test_show_parses():
     devices = post.device_table(SHOW)
-    reordered = dict(reversed(list(devices.items())))
-    assert post.worst_margin(reordered, prefix="n.x.") == post.worst_margin(devices, prefix="n.x.")
-
-
-def test_worst_margin_leaves_out_other_devices():
-    with pytest.raises(post.MeasureError):
-        post.worst_margin(post.device_table(SHOW), prefix="n.xdut.")
+    assert list(devices) == ["n.x.xa.nsg13_lv_nm", "n.x.xb.nsg13_lv_nm", "n.x.xswon.nsg13_lv"]
+    assert devices["n.x.xb.nsg13_lv_nm"] == {"vds": 0.2, "vgs": 0.2, "vdss": 0.1, "ids": 1e-9}
 
 
 def test_show_of_the_core_parses():
     with open(os.path.join(ROOT, "tests", "cases", "show_core.txt")) as handle:
-        devices = post.device_table(handle.read())
-    assert len(devices) == 53  # the MOS devices of the core when the case was taken
-    margin, _ = post.worst_margin(devices, prefix="n.xd.")
-    assert -0.2 < margin < 1.0
+        assert len(post.device_table(handle.read())) == 53  # the MOS devices of the core when the case was taken
 
 
 def test_garbled_show_fails():
     with pytest.raises(post.MeasureError):
         post.device_table(SHOW.replace("0.20              0.001", "0.20"))
     with pytest.raises(post.MeasureError):
-        post.device_table("nothing here\\n")
+        post.device_table("nothing here\n")
+    with pytest.raises(post.MeasureError):
+        post.snapshots("instant soon\n" + SHOW)
+    with pytest.raises(post.MeasureError):
+        post.snapshots(SHOW)
+
+
+# A small channel: name, drain, gate, source, polarity, and V_DS, V_DSsat, I_D at the first instant
+CHANNEL = [
+    ("xdut.xcc1.xa", "xdut.xcc1.a", "xdut.xcc1.g", "0", "n", 0.20, 0.10, 1e-8),
+    ("xdut.xcc1.xdio", "xdut.xcc1.g", "xdut.xcc1.g", "0", "n", 0.05, 0.10, 1e-8),
+    ("xdut.xcc2.xb", "xdut.xcc2.b", "xdut.xcc2.pg", "vdd", "p", 0.14, 0.10, 1e-8),
+    ("xdut.xcc2.xswa", "xdut.xcc2.b", "xdut.xcc2.on", "xdut.xcc2.c", "p", 0.001, 0.20, 1e-8),
+    # a three-rung stack on gate nb: xs1 is its output rung
+    ("xdut.xfol.xs1", "xdut.xfol.drive", "xdut.nb", "xdut.xfol.d1", "n", 0.16, 0.10, 1e-8),
+    ("xdut.xfol.xs2", "xdut.xfol.d1", "xdut.nb", "xdut.xfol.d2", "n", 0.02, 0.10, 1e-8),
+    ("xdut.xfol.xs3", "xdut.xfol.d2", "xdut.nb", "0", "n", 0.02, 0.10, 1e-8),
+    # a cascoded copy: two gates, so both devices count
+    ("xdut.xfol.xcas", "xdut.xfol.out", "xdut.vref", "xdut.xfol.fold", "n", 0.30, 0.10, 1e-8),
+    ("xdut.xfol.xf1", "xdut.xfol.fold", "xdut.nb", "0", "n", 0.17, 0.10, 1e-8),
+    ("xdut.xbias.xoff", "xdut.xbias.z", "xdut.nb", "xdut.xbias.z", "n", 0.0, 0.10, 0.0),
+    ("xdut.xbias.xo", "xdut.xbias.o", "xdut.nb", "0", "n", 0.40, 0.10, 2e-8),
+    ("xbuf.xn0", "xbuf.y", "xbuf.a", "0", "n", 0.001, 0.50, 1e-10),
+]
+
+
+def listing(rows):
+    lines = ["* listing e, device lines"]
+    for number, (name, drain, gate, source, polarity, *_) in enumerate(rows):
+        model = f"sg13g2_lv_{polarity}mos_psp"
+        lines.append(f"   {300 + number} : n.{name}.nsg13_lv_{polarity}mos {drain} {gate} {source} 0 "
+                     f"{name}:{model} w=1e-06 l=1e-06")
+    lines.append("   12 : .model xdut.xa:sg13g2_lv_nmos_psp psp103va type=+1")
+    return "\n".join(lines) + "\n"
+
+
+def show(instants):
+    """ngspice show output, three devices a block and names cut to 21 characters."""
+    text = []
+    for time, rows in instants:
+        text.append(f"instant {time!r}")
+        for start in range(0, len(rows), 3):
+            block = rows[start:start + 3]
+            text.append(" PSP103VA: A simulator independent device loaded with OSDI")
+            text.append("     device " + " ".join(f"n.{row[0]}.nsg13_lv_{row[4]}mos"[:21] for row in block))
+            text.append("      model " + " ".join(f"{row[0]}:sg13g2"[:21] for row in block))
+            for key, column in (("vds", 5), ("vgs", None), ("vdss", 6), ("ids", 7)):
+                values = [row[column] if column else 0.2 for row in block]
+                text.append(f"        {key} " + " ".join(f"{value:g}" for value in values))
+            text.append("")
+    return "\n".join(text) + "\n"
+
+
+def channel_margin(rows=CHANNEL, instants=None):
+    devices = post.connections(listing(rows))
+    return post.worst_margin(devices, post.snapshots(show(instants or [(0.0, rows)])))
+
+
+def with_values(rows, name, vds):
+    return [row[:5] + (vds,) + row[6:] if row[0] == name else row for row in rows]
+
+
+def test_margin_known_answer():
+    margin, name, time, count, left = channel_margin()
+    assert name == "n.xdut.xcc2.xb.nsg13_lv_pmos"
+    assert margin == pytest.approx(0.04)
+    assert count == 6
+    assert left == {"diode": 1, "switch": 1, "inner rung": 2, "off": 1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_in_both_orders(order):
+    rows = CHANNEL[::order]
+    assert channel_margin(rows)[:2] == channel_margin()[:2]
+
+
+@pytest.mark.parametrize("name", ["xdut.xfol.xs1", "xdut.xfol.xf1", "xdut.xfol.xcas", "xdut.xbias.xo"])
+def test_output_rungs_and_cascoded_copies_count(name):
+    margin, worst, *_ = channel_margin(with_values(CHANNEL, name, 0.07))
+    assert worst.startswith(f"n.{name}.")
+    assert margin == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_takes_the_worst_instant(order):
+    later = with_values(CHANNEL, "xdut.xcc1.xa", 0.07)
+    instants = [(1e-3, CHANNEL), (1.5e-3, later)][::order]
+    margin, name, time, *_ = channel_margin(instants=instants)
+    assert (name, time) == ("n.xdut.xcc1.xa.nsg13_lv_nmos", 1.5e-3)
+    assert margin == pytest.approx(-0.03)
+
+
+def test_a_device_off_at_one_instant_counts_at_the_others():
+    off = [row[:7] + (0.0,) if row[0] == "xdut.xcc1.xa" else row for row in with_values(CHANNEL, "xdut.xcc1.xa", -0.5)]
+    on = with_values(CHANNEL, "xdut.xcc1.xa", 0.11)
+    margin, name, time, count, left = channel_margin(instants=[(0.0, off), (1e-3, on)])
+    assert (name, time) == ("n.xdut.xcc1.xa.nsg13_lv_nmos", 1e-3)
+    assert margin == pytest.approx(0.01)
+    assert left["off"] == 1  # xoff alone
+
+
+def test_a_block_with_nothing_measured_fails():
+    rows = [row for row in CHANNEL if row[0] != "xdut.xbias.xo"]
+    with pytest.raises(post.MeasureError, match="xdut.xbias"):
+        channel_margin(rows)
+
+
+def test_names_cut_short_must_be_unique_and_listed():
+    twins = [("xdut.xbias.xlongname1", "xdut.xbias.p", "xdut.nb", "0", "n", 0.3, 0.1, 1e-8),
+             ("xdut.xbias.xlongname2", "xdut.xbias.q", "xdut.nb", "0", "n", 0.3, 0.1, 1e-8)]
+    with pytest.raises(post.MeasureError, match="matches 2"):
+        channel_margin(CHANNEL + twins)
+    devices = post.connections(listing(CHANNEL[1:]))
+    with pytest.raises(post.MeasureError, match="matches 0"):
+        post.worst_margin(devices, post.snapshots(show([(0.0, CHANNEL)])))
+    with pytest.raises(post.MeasureError):
+        post.connections("no devices here\n")
+
+
+def test_selection_on_the_channel_netlist():
+    with open(os.path.join(ROOT, "tests", "cases", "channel_listing.txt")) as handle:
+        devices = post.connections(handle.read())
+    with open(os.path.join(ROOT, "tests", "cases", "channel_show.txt")) as handle:
+        taken = post.snapshots(handle.read())
+    inner = post.inner_rungs(devices)
+    (time, table), = taken
+    values = {post.full_name(short, devices): row for short, row in table.items() if short.startswith("n.xdut.")}
+    largest = max(abs(row["ids"]) for row in values.values())
+    expected = {
+        "xbias.xm1": "diode", "xbias.xm2": "inner rung", "xbias.xm8": "inner rung", "xbias.xtb": None,
+        "xbias.xcb2": "inner rung", "xbias.xcb1": None, "xbias.xbo1": None, "xbias.xbo2": "inner rung",
+        "xbias.xa21": "inner rung", "xbias.xa23": None, "xbias.xpb3": "diode", "xbias.xsw14": "switch",
+        "xfol.xf1": None, "xfol.xf2": "inner rung", "xfol.xd1": "diode", "xfol.xm1": None, "xfol.xca": None,
+        "xcc1.xbx1c": None, "xcc1.xbx1": None, "xcc1.xn4b": "off", "xcc2.xp4a": None, "xcc2.xn3a": None,
+        "xcc2.xswp3a": "switch", "xcc2.xm2": "diode",
+    }
+    for short, reason in expected.items():
+        name = next(name for name in devices if name.startswith(f"n.xdut.{short}.nsg13_lv_"))
+        assert post.left_out(name, devices[name], values[name], largest, inner) == reason, short
+    margin, name, _, count, left = post.worst_margin(devices, taken)
+    assert count == 111
+    assert left == {"diode": 43, "inner rung": 63, "off": 1, "switch": 32}
+    assert name == "n.xdut.xcc1.xbx1c.nsg13_lv_nmos"  # at this instant; xcc2 takes over later in the period
+    assert margin == pytest.approx(values[name]["vds"] - values[name]["vdss"])
+
+
+def test_instants_must_cover_a_whole_period():
+    period = 1e-3
+    post.whole_period(1.0 + np.arange(48) * period / 48, period, 1.0)
+    with pytest.raises(post.MeasureError):
+        post.whole_period([1.0 + 0.25 * period, 1.0 + 0.75 * period], period, 1.0)  # two peaks only
+    with pytest.raises(post.MeasureError):
+        post.whole_period(1.0 + np.arange(48) * period / 96, period, 1.0)  # half a period
+    with pytest.raises(post.MeasureError):
+        post.whole_period(1.0 + period + np.arange(48) * period / 48, period, 1.0)  # outside the period
+    with pytest.raises(post.MeasureError):
+        post.whole_period(1.0 + np.delete(np.arange(48), range(20, 30)) * period / 48, period, 1.0)  # a gap
+
+
+def test_vds_margin_from_the_deck_files(tmp_path, capsys):
+    period, window = 1e-3, 15e-3
+    time = np.linspace(0, window + period, 1601)
+    write(tmp_path / "record.dat", np.column_stack([time, 0.55 + 0.1 * np.sin(2 * np.pi * time / period)]))
+    write(tmp_path / "period.dat", [[period]])
+    write(tmp_path / "window.dat", [[window]])
+    (tmp_path / "listing.txt").write_text(listing(CHANNEL))
+    instants = [(window + k * period / 20, with_values(CHANNEL, "xdut.xfol.xs1", 0.16 - 0.001 * k)) for k in range(20)]
+    (tmp_path / "show.txt").write_text("* header\n" + show(instants))
+    lines = post.run("vds_margin", str(tmp_path))
+    assert lines[-1] == "vds_margin_mv = 40"  # xb holds the worst until xs1 drops below it at k = 20
+    assert "n.xdut.xcc2.xb.nsg13_lv_pmos" in capsys.readouterr().err
+    instants[-1] = (instants[-1][0], with_values(CHANNEL, "xdut.xfol.xs1", 0.12))
+    (tmp_path / "show.txt").write_text(show(instants))
+    assert post.run("vds_margin", str(tmp_path))[-1] == "vds_margin_mv = 20"
+    assert "n.xdut.xfol.xs1.nsg13_lv_nmos" in capsys.readouterr().err
+    (tmp_path / "listing.txt").unlink()
+    with pytest.raises(post.MeasureError):
+        post.run("vds_margin", str(tmp_path))
