@@ -33,7 +33,7 @@ vip ip 0 dc 0.55 ac 1
 vin in 0 0.55
 vop op 0 0.55
 von on 0 0.55
-xdut y x zp zn ip in op on ix it upper_sel lower_sel vdd 0 ccccta
+xdut y x zp zn ip in op on ix it upper_sel lower_sel d1 d1 vdd 0 ccccta
 
 .control
 op

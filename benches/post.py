@@ -10,7 +10,7 @@ Q_TOLERANCE = 0.25          # each Q code within 25% of 4/N, or f0_vs_q gives no
 SETTLE_TOLERANCE = 0.01     # period amplitude within 1% of the window's
 SETTLED_PERIODS = 2         # whole periods before the window that must already be within tolerance
 RESETTLE_TOLERANCE = 1e-3   # c1 period mean within 1 mV of its final value
-LOOP_PROBES = ("follower", "vrefx")
+LOOP_PROBES = ("follower", "vrefx", "core1", "core2")
 
 
 class MeasureError(Exception):

@@ -18,12 +18,15 @@ isig src iin dc 0
 
 .control
 save xdut.c1 xdut.c2 xdut.vrefx xdut.vref
-* Both devices of the Z2+ output of the second core scaled together, as a mismatch extreme.
-* The nominal widths are read from the netlist, so the scaling follows a resized core.
+* The devices of the Z2+ output of the second core (the P4 copy and both rungs of the N3 copy)
+* scaled together, as a mismatch extreme. The nominal widths are read from the netlist, so the
+* scaling follows a resized core.
 let wp = @n.xdut.xcc2.xp4a.nsg13_lv_pmos[w]*zgain_v
-let wn = @n.xdut.xcc2.xn3a.nsg13_lv_nmos[w]*zgain_v
+let wnu = @n.xdut.xcc2.xn3au.nsg13_lv_nmos[w]*zgain_v
+let wnl = @n.xdut.xcc2.xn3al.nsg13_lv_nmos[w]*zgain_v
 alter @n.xdut.xcc2.xp4a.nsg13_lv_pmos[w] = $&wp
-alter @n.xdut.xcc2.xn3a.nsg13_lv_nmos[w] = $&wn
+alter @n.xdut.xcc2.xn3au.nsg13_lv_nmos[w] = $&wnu
+alter @n.xdut.xcc2.xn3al.nsg13_lv_nmos[w] = $&wnl
 let tstop = 12/ftarget_v
 let tmax = 0.002/ftarget_v
 let tend = tstop - 1/ftarget_v

@@ -1,4 +1,4 @@
-.subckt ccccta y x zp zn ip in op on ix it upper lower vdd vss
+.subckt ccccta y x zp zn ip in op on ix it upper lower d1 sense vdd vss
 * The bias bank feeds the core at the upper range's currents in both ranges. In the lower range
 * every output that sets a filter coefficient is divided by five here: two of ten PMOS fingers
 * stay on the output, and the NMOS side switches from a full unit to five units in series. Each
@@ -38,7 +38,9 @@ xm4 d4 g2 x x sg13_lv_pmos w=12u l=2u
 * triode while M3's drain sits on P3. The amplifier instead holds d1 at r1, a replica of the P3
 * level at I_x, and drives g1 wherever that takes (below d1 when hot, above it when cold), so
 * M1 and M3 share V_DS and both stay saturated at every corner. The followers move both inputs
-* down into the range of the PMOS pair at 1.08 V. xcc splits the poles of g1 and d1.
+* down into the range of the PMOS pair at 1.08 V. xcc splits the poles of g1 and d1. The
+* follower's gate (sense) and d1 are separate pins, joined outside the cell, so that the loop
+* can be opened for its gain at every level, drawn or not.
 xpr r1 r1 vdd vdd sg13_lv_pmos w=8u l=4u ng=5           ; same fingers as P3
 xfa vdd sense fd1 vss sg13_lv_nmos w=8u l=1u
 xfb vdd r1 fr1 vss sg13_lv_nmos w=8u l=1u
@@ -49,10 +51,6 @@ xall alm ma vss vss sg13_lv_nmos w=0.3u l=60u
 xal1u g1 ma al1m vss sg13_lv_nmos w=0.3u l=60u
 xal1l al1m ma vss vss sg13_lv_nmos w=0.3u l=60u
 xcc g1 d1 cap_cmim w=5u l=5u
-
-* Tian probe, plus side on the amplifier input
-vtian sense d1 dc 0 ac 0
-itian vss sense dc 0 ac 0
 
 * X CURRENT MIRRORS
 * PMOS copies need no cascode: their drain dependence is under 1% over 0.5 V. PMOS fingers are

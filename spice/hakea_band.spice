@@ -5,8 +5,23 @@ xfol iin x1 vref ifb vdd vss infol
 
 * BIQUAD
 * Y1 sits on vrefx, because Y1 draws the mismatch of its two loop-bias copies and vref carries gate current only
-xcc1 vrefx x1 c1 vss c1 vref ibp c1 ix1 it1 upper_sel lower_sel vdd vss ccccta
-xcc2 c1 vrefx vrefx c2 c2 vref ilp c1 ix2 it2 upper_sel lower_sel vdd vss ccccta
+xcc1 vrefx x1 c1 vss c1 vref ibp c1 ix1 it1 upper_sel lower_sel d11 sense1 vdd vss ccccta
+xcc2 c1 vrefx vrefx c2 c2 vref ilp c1 ix2 it2 upper_sel lower_sel d12 sense2 vdd vss ccccta
+
+* Tian probes of the M1 drain regulators, + on the amplifier input
+vtian1 sense1 d11 dc 0 ac 0
+itian1 vss sense1 dc 0 ac 0
+vtian2 sense2 d12 dc 0 ac 0
+itian2 vss sense2 dc 0 ac 0
+
+* N-WELL JUNCTIONS OF THE LOOP PMOS
+* M2 and M4 of each core sit in wells on y and x. The extracted core has no well diode, so the
+* junctions are placed here, as the kit's deep n-well diode (the nearest model of an n-well to
+* substrate junction) sized by each drawn well.
+xjy1 vrefx vss ddnwpsub w=14u l=5u
+xjx1 x1 vss ddnwpsub w=14u l=5u
+xjy2 c1 vss ddnwpsub w=14u l=5u
+xjx2 vrefx vss ddnwpsub w=14u l=5u
 
 * BIAS
 xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss biasbank

@@ -187,7 +187,7 @@ def test_loop_refuses_vectors_on_different_axes():
 def test_stability_takes_the_worse_loop(tmp_path):
     frequency = np.logspace(1, 7, 601)
     s = 2j * np.pi * frequency
-    for probe, gain, second_pole in zip(post.LOOP_PROBES, (100, 50), (1e5, 1e6)):
+    for probe, gain, second_pole in zip(post.LOOP_PROBES, (100, 50, 20, 30), (1e5, 1e6, 1e6, 3e6)):
         loop_gain = gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
         # with i1 = v2 = i2 = 0 the formula reduces to T = -1/(1 - 1/v1)
         d = 1 / (1 + 1 / loop_gain)
