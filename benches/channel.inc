@@ -9,7 +9,7 @@ xdut iin ibp ilp imaster upper q0 q1 vdd 0 hakea_band
 * regulation loops of the cores also need more than the default 100 Newton iterations from some
 * starting guesses.
 .option itl1=1000
-.nodeset v(xdut.c1)={vdd/2} v(xdut.c2)={vdd/2} v(xdut.xcc1.g1)={vdd/2+0.05} v(xdut.xcc2.g1)={vdd/2+0.05} v(xdut.xcc1.d1)={vdd-0.15} v(xdut.xcc2.d1)={vdd-0.15}
+.nodeset v(xdut.c1)={vdd/2} v(xdut.c2)={vdd/2} v(xdut.xcc1.g1)={vdd/2+0.05} v(xdut.xcc2.g1)={vdd/2+0.05} v(xdut.d11)={vdd-0.15} v(xdut.d12)={vdd-0.15}
 
 * MASTER BIAS
 * imaster is set so that the law gives the target f0 at this temperature:

@@ -40,9 +40,9 @@ xr55 r54 d5 0 0 sg13_lv_nmos w=0.6u l=60u
 
 * P3 AND N4 AT THE 38 NA PEAK
 ip6 dp6 0 38n
-xp6 dp6 dp6 vdd vdd sg13_lv_pmos w=4u l=2u ng=5
+xp6 dp6 dp6 vdd vdd sg13_lv_pmos w=8u l=4u ng=5
 in7 0 dn7 38n
-xn7u dn7 dn7 mn7 0 sg13_lv_nmos w=1.2u l=15u
+xn7u dn7 dn7 mn7 0 sg13_lv_nmos w=0.6u l=7.5u
 xn7l mn7 dn7 0 0 sg13_lv_nmos w=0.3u l=30u
 
 .control
