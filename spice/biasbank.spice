@@ -91,16 +91,17 @@ xat2 at2 pq at1 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 xat3 it1 pq at2 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 
 * VREF
-* Replicas of P3 and N4 carry one current and two PMOS diodes, each with bulk on source, split
-* the gap between them. vref then follows (vdd - V_SG(P3) + V_GS(N4))/2, the centre of the X
-* window. The lower diode is nine times longer, which lifts vref by about 40 mV, because the g2
-* sink under M2 of the second core sets the lower edge of its Y window at ss_cold. The branch
-* current is set by the supply, not by imaster, because only a diode stack across the supply
-* follows the window as vdd moves.
-xvp va va vdd vdd sg13_lv_pmos w=4u l=2u ng=5 ; same fingers as P3
+* Replicas of P3 and of the N4 unit carry one current and two PMOS diodes, each with bulk on
+* source, split the gap between them. vref then follows (vdd - V_SG(P3) + V_GS(N4))/2, the
+* centre of the X window. The lower diode is nine times longer, which lifts vref by about 40 mV,
+* because the g2 sink under M2 of the second core sets the lower edge of its Y window at
+* ss_cold. The branch current is set by the supply, not by imaster, because only a diode stack
+* across the supply follows the window as vdd moves.
+xvp va va vdd vdd sg13_lv_pmos w=8u l=4u ng=5 ; P3
 xve1 vref vref va va sg13_lv_pmos w=0.15u l=10u
 xve2 vb vb vref vref sg13_lv_pmos w=0.15u l=90u
-xvn vb vb vss vss sg13_lv_nmos w=0.6u l=60u ng=2
+xvnu vb vb vnm vss sg13_lv_nmos w=0.6u l=7.5u ; N4 unit
+xvnl vnm vb vss vss sg13_lv_nmos w=0.3u l=30u
 
 * VREFX BUFFER
 * Two-stage Miller amplifier in unity gain, tail imaster/10, output stage 1.2 imaster.
