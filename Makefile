@@ -7,7 +7,7 @@ NTYP_LOG := build/signoff/hakea_band.sim.n_typ/spec/n_typ/tt/run.log
 # Channel at the typical corner, both ranges
 typical: build
 	$(SIM) f0_law --corner tt --at upper=0,1 --at top=0,1
-	$(SIM) function --corner tt --at upper=0,1
+	$(SIM) function --corner tt --at upper=0,1 --at top=0,1
 	$(SIM) thd --corner tt --at upper=0,1 --at top=0,1
 	$(SIM) supply --corner tt
 	$(SIM) dr --corner tt --at top=0,1
