@@ -2,7 +2,7 @@ CONFIG := signoff/hakea_band.toml
 SIM := signoff sim $(CONFIG)
 NTYP_LOG := build/signoff/hakea_band.sim.n_typ/spec/n_typ/tt/run.log
 
-.PHONY: typical test build n_typ signoff clean
+.PHONY: typical test build layout n_typ signoff clean
 
 # Channel at the typical corner, both ranges
 typical: build
@@ -15,7 +15,16 @@ typical: build
 test:
 	python3 -m pytest -q tests
 
-build: build/n_typ.inc
+build: build/n_typ.inc layout
+
+# Core layout from its script, and its extraction with capacitance
+layout: build/gds/ccccta.gds build/pex/ccccta.spice
+
+build/gds/ccccta.gds: layout/ccccta.py spice/ccccta.spice
+	python3 layout/ccccta.py $@
+
+build/pex/ccccta.spice: build/gds/ccccta.gds layout/extract.py spice/ccccta.spice
+	python3 layout/extract.py build/gds/ccccta.gds ccccta spice/ccccta.spice $@
 
 build/n_typ.inc: benches/n_typ.sp benches/write_n_typ.py
 	$(SIM) n_typ --corner tt

@@ -199,14 +199,56 @@ def wide_spacing(layout, cell):
     return counts
 
 
+# PORT LABELS
+#
+# With a netlist given, the texts on metal in the top cell must name exactly the ports of
+# the cell's subcircuit there, so the figures belong to the circuit that was extracted.
+
+METAL_TEXTS = [(8, 25), (8, 2), (10, 25), (10, 2), (30, 25), (30, 2), (50, 25), (50, 2), (67, 25),
+               (67, 2), (126, 25), (126, 2), (134, 25), (134, 2)]
+
+
+def netlist_ports(path, name):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: {error.strerror}")
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return set(words[2:])
+    raise CheckError(f"{path}: no subcircuit named {name}")
+
+
+def port_labels(layout, cell):
+    labels = set()
+    for layer in METAL_TEXTS:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    return labels
+
+
+def check_ports(layout, cell, netlist, name):
+    ports = netlist_ports(netlist, name)
+    labels = port_labels(layout, cell)
+    if ports != labels:
+        raise CheckError(f"port labels differ from the netlist: unlabelled {sorted(ports - labels)}, "
+                         f"not ports {sorted(labels - ports)}")
+
+
 # MAIN
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: rules.py GDS CELL", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: rules.py GDS CELL [NETLIST]", file=sys.stderr)
         return 2
     try:
         layout, cell = read_cell(argv[1], argv[2])
+        if len(argv) == 4:
+            check_ports(layout, cell, argv[3], argv[2])
         distance = lub_distance(layout, cell)
         counts = wide_spacing(layout, cell)
     except CheckError as error:

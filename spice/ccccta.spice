@@ -28,8 +28,10 @@ xpx2 ta px vdd vdd sg13_lv_pmos w=1u l=4u               ; I_x/2, tail of the reg
 * exp(dV/(n U_T)). M3 at W/L = 1/2 stays in weak inversion at the 38 nA peak.
 xm1 d1 g1 y y sg13_lv_nmos w=3u l=6u
 xm3 d3 g1 x x sg13_lv_nmos w=3u l=6u
-xiso1 y vdd vss isolbox l=8u w=4u
-xiso3 x vdd vss isolbox l=8u w=4u
+* Isolated wells as drawn: M1 in two halves, one well each, on either side of M3's well
+xiso1a y vdd vss isolbox l=12.18u w=6.6u
+xiso1b y vdd vss isolbox l=12.18u w=6.6u
+xiso3 x vdd vss isolbox l=20.06u w=6.6u
 xm2 g2 g2 y y sg13_lv_pmos w=12u l=2u                   ; 2.7 U_T at 3.3 nA, ff, 70 C
 xm4 d4 g2 x x sg13_lv_pmos w=12u l=2u
 
@@ -141,11 +143,12 @@ xswnonc on lower snonl vss sg13_lv_nmos w=0.3u l=0.3u
 xswnond vdd upper snonl vss sg13_lv_nmos w=0.3u l=0.3u
 
 * DOUBLET INPUT PAIRS
-* Units of 2u/2u in the ratio 11:3 (3.67 against 2 + sqrt 3), so k = 1.485
-xma1 a ip sa vss sg13_lv_nmos w=22u l=2u ng=11
-xma2 b in sa vss sg13_lv_nmos w=6u l=2u ng=3
-xmb1 a ip sb vss sg13_lv_nmos w=6u l=2u ng=3
-xmb2 b in sb vss sg13_lv_nmos w=22u l=2u ng=11
+* Widths in the ratio 11:3 (3.67 against 2 + sqrt 3), so k = 1.485. Fingers of 1u/2u, an even
+* count of each device, so the two drawn rows are common-centroid.
+xma1 a ip sa vss sg13_lv_nmos w=22u l=2u ng=22
+xma2 b in sa vss sg13_lv_nmos w=6u l=2u ng=6
+xmb1 a ip sb vss sg13_lv_nmos w=6u l=2u ng=6
+xmb2 b in sb vss sg13_lv_nmos w=22u l=2u ng=22
 
 * OTA LOADS AND OUTPUTS
 * O+ = 2 I_a - I_t and O- = 2 I_b - I_t, so the signal path has PMOS copies only. Each output
@@ -161,23 +164,4 @@ xpb2 spb b vdd vdd sg13_lv_pmos w=6.4u l=7u ng=8
 xswpba on lower spb vdd sg13_lv_pmos w=0.3u l=0.3u
 xswpbb vss upper spb vdd sg13_lv_pmos w=0.3u l=0.3u
 
-* WIRE LOADS
-xc1 g1 vss cparasitic c=3f
-xc2 g2 vss cparasitic c=3f
-xc3 d3 vss cparasitic c=4f
-xc4 d4 vss cparasitic c=4f
-xc5 x vss cparasitic c=4f
-xc6 y vss cparasitic c=4f
-xc7 a vss cparasitic c=4f
-xc8 b vss cparasitic c=4f
-xc9 sa vss cparasitic c=2f
-xc10 sb vss cparasitic c=2f
-xc11 px vss cparasitic c=2f
-xc12 n3 vss cparasitic c=2f
-xc13 p4 vss cparasitic c=3f
-xc14 d1 vss cparasitic c=3f
-xc15 r1 vss cparasitic c=2f
-xc16 ta vss cparasitic c=2f
-xc17 ix vss cparasitic c=2f
-xc18 it vss cparasitic c=3f
 .ends ccccta

@@ -245,3 +245,48 @@ def test_missing_cell_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "CHANNEL" in result.stderr
+
+
+# PORT LABELS AGAINST A NETLIST
+
+def labelled_gds(path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    for layer, shape in nplus(0, 0, 1, 1) + tie(3, 0, 4, 1):
+        top.shapes(layout.layer(*layer)).insert(shape)
+    for number, label in enumerate(labels):
+        top.shapes(layout.layer(30, 0)).insert(db.DBox(number, 5, number + 0.5, 5.5))
+        top.shapes(layout.layer(30, 25)).insert(db.DText(label, db.DTrans(number + 0.25, 5.25)))
+    layout.write(str(path))
+    return str(path)
+
+
+def netlist(path, ports):
+    path.write_text(f"* cell\n.subckt TOP {' '.join(ports)}\nr1 a b 1k\n.ends TOP\n")
+    return str(path)
+
+
+def test_ports_that_match_the_netlist_pass(tmp_path):
+    gds = labelled_gds(tmp_path / "ports.gds", ["a", "b"])
+    result = run_script(gds, "TOP", netlist(tmp_path / "top.spice", ["b", "a"]))
+    assert result.returncode == 0
+    assert result.stdout == "lub_distance_um = 3.000\nwide_spacing_violations = 0\n"
+
+
+@pytest.mark.parametrize("ports", [["a"], ["a", "b", "c"]])
+def test_ports_that_differ_from_the_netlist_fail(tmp_path, ports):
+    gds = labelled_gds(tmp_path / "ports.gds", ["a", "b"])
+    result = run_script(gds, "TOP", netlist(tmp_path / "top.spice", ports))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "port labels" in result.stderr
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "ports.gds", ["a", "b"])
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt OTHER a b\nr1 a b 1k\n.ends OTHER\n")
+    result = run_script(gds, "TOP", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
