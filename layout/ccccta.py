@@ -37,7 +37,7 @@ TOPMETAL1 = (126, 0)
 # GRID (um)
 VIA = 0.19
 PAD = 0.29            # metal around a via, 0.05 on every side
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 RISER_PITCH = 0.7
 UNIT_GAP = 1.2        # active to active inside a group
 GROUP_GAP = 4.0       # wells of different nets need their ties and 0.62 um between them
@@ -193,20 +193,34 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("ccccta")
-        self.pins = []          # (x, y, net, row)
-        self.labels = []
+        self.pins = []          # (x, y, net, channel, faces down)
+        self.isolboxes = []
+        self.wells = []
+        self.axis = None        # a row above its channel is drawn mirrored about this line
+        self.channel = 0
+
+    def flip(self, y):
+        return y if self.axis is None else 2 * self.axis - y
 
     def box(self, layer, left, bottom, right, top):
+        bottom, top = sorted((self.flip(bottom), self.flip(top)))
         self.top.shapes(self.layout.layer(*layer)).insert(db.Box(um(left), um(bottom), um(right), um(top)))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def pin(self, x, y, net):
+        self.pins.append((x, self.flip(y), net, self.channel, self.axis is not None))
+
     def pcell(self, name, x, y, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"PCell {name} not found")
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        if self.axis is None:
+            trans = db.Trans(um(x), um(y))
+        else:
+            trans = db.Trans(db.Trans.M0, um(x), um(self.flip(y)))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell
 
     def via_stack(self, x, y, low, high):
@@ -229,7 +243,7 @@ class Drawing:
             self.box(CONT, x, y_bottom + 0.12, x + 0.16, y_bottom + 0.28)
             x += 1.0
 
-    def mos(self, unit, x0, y0, row):
+    def mos(self, unit, x0, y0):
         finger = unit["w"] / unit["ng"]
         length = unit["l"]
         name = "nmos" if unit["kind"] == "n" else "pmos"
@@ -244,7 +258,7 @@ class Drawing:
             y = y0 + finger + 0.10
             self.square(METAL1, x, y, PAD)
             self.square(VIA1, x, y, VIA)
-            self.pins.append((x, y, net, row))
+            self.pin(x, y, net)
 
         # Gates joined below the active by a Metal1 bar
         y_contact = y0 - 0.44
@@ -258,22 +272,22 @@ class Drawing:
         self.box(METAL1, x0 + GATE_PIN - 0.15, y0 - 0.57, last + 0.13, y0 - 0.31)
         self.square(METAL1, x0 + GATE_PIN, y_contact, PAD)
         self.square(VIA1, x0 + GATE_PIN, y_contact, VIA)
-        self.pins.append((x0 + GATE_PIN, y_contact, unit["g"], row))
+        self.pin(x0 + GATE_PIN, y_contact, unit["g"])
         return x0 + unit["ng"] * pitch + 0.30, finger
 
-    def cap(self, unit, x0, y0, row):
+    def cap(self, unit, x0, y0):
         # cap_cmim: bottom plate on Metal5, top plate on TopMetal1, each taken down to Metal2
         width, length = unit["w"], unit["l"]
         self.pcell("cmim", x0, y0, {"w": f"{width:g}u", "l": f"{length:g}u"})
         self.box(METAL5, x0 + 1.0, y0 - 1.6, x0 + 1.6, y0 - 0.6)
         self.via_stack(x0 + 1.3, y0 - 1.25, 2, 5)
-        self.pins.append((x0 + 1.3, y0 - 1.25, unit["bottom"], row))
+        self.pin(x0 + 1.3, y0 - 1.25, unit["bottom"])
         right = x0 + length
         self.box(TOPMETAL1, right - 1.0, y0 + 1.7, right + 2.6, y0 + 3.34)
         self.box(METAL5, right + 1.4, y0 + 0.9, right + 2.4, y0 + 3.02)
         self.square(TOPVIA1, right + 1.9, y0 + 2.52, 0.42)
         self.via_stack(right + 1.9, y0 + 1.25, 2, 5)
-        self.pins.append((right + 1.9, y0 + 1.25, unit["top"], row))
+        self.pin(right + 1.9, y0 + 1.25, unit["top"])
         return right + 2.6, width + 0.6
 
 
@@ -296,7 +310,7 @@ def group_extent(kind, units):
     return below, top
 
 
-def draw_group(drawing, kind, net, units, x, y0, row):
+def draw_group(drawing, kind, net, units, x, y0):
     start = x
     if kind == "iso":
         x += -TIE_LEFT + ISO_MARGIN + ISO_RING
@@ -308,9 +322,9 @@ def draw_group(drawing, kind, net, units, x, y0, row):
         if index:
             x += UNIT_GAP
         if kind == "cap":
-            x, height = drawing.cap(unit, x, y0, row)
+            x, height = drawing.cap(unit, x, y0)
         else:
-            x, height = drawing.mos(unit, x, y0, row)
+            x, height = drawing.mos(unit, x, y0)
         heights.append(height)
     last = x
     if kind == "cap":
@@ -321,11 +335,12 @@ def draw_group(drawing, kind, net, units, x, y0, row):
     drawing.tie_strip(first + TIE_LEFT, last + 0.3, tie_bottom, p_type=(kind != "well"))
     drawing.square(VIA1, first + TIE_PIN, tie_bottom + 0.2, VIA)
     drawing.square(METAL1, first + TIE_PIN, tie_bottom + 0.2, PAD)
-    drawing.pins.append((first + TIE_PIN, tie_bottom + 0.2, net, row))
+    drawing.pin(first + TIE_PIN, tie_bottom + 0.2, net)
     top = y0 + max(heights)
 
     if kind == "well":
         drawing.box(NWELL, first + TIE_LEFT - 0.3, tie_bottom - 0.3, last + 0.6, top + 0.31)
+        drawing.wells.append((net, last + 0.9 - first - TIE_LEFT, top + 0.61 - tie_bottom))
         return last + 0.6
     if kind == "iso":
         hole_left = first + TIE_LEFT - ISO_MARGIN
@@ -341,88 +356,164 @@ def draw_group(drawing, kind, net, units, x, y0, row):
         ring_y = hole_bottom + size_y - 2 * ISO_RING + 0.54
         drawing.square(METAL1, ring_x, ring_y, PAD)
         drawing.square(VIA1, ring_x, ring_y, VIA)
-        drawing.pins.append((ring_x, ring_y, "vdd", row))
+        drawing.pin(ring_x, ring_y, "vdd")
         return hole_left + size_x - ISO_RING
     return last + 0.3
 
 
-def build():
+def place(plan=None):
     devices = read_devices(NETLIST)
     drawing = Drawing()
-    drawing.isolboxes = []
     placed = set()
-    channels = []           # per row: (bottom y of the channel, nets in track order)
+    channels = []           # (bottom y, nets in track order)
     y = 0.0
     right_edge = 0.0
-    for row, groups in enumerate(FLOORPLAN):
-        prepared = [(kind, net, group_units((kind, net, names), devices)) for kind, net, names in groups]
-        below = max(group_extent(kind, units)[0] for kind, net, units in prepared)
-        above = max(group_extent(kind, units)[1] for kind, net, units in prepared)
-        y0 = y + below
-        x = 0.0
-        for index, (kind, net, units) in enumerate(prepared):
-            if index:
-                x += GROUP_GAP
-            x = draw_group(drawing, kind, net, units, x, y0, row)
-        for kind, net, names in groups:
-            placed.update(name.split(".")[0] for name in names if not name.startswith("dummy:"))
-        right_edge = max(right_edge, x)
 
-        # Channel above the row, one Metal3 track a net in order of first pin
-        nets = []
-        for pin_x, pin_y, net, pin_row in sorted(drawing.pins, key=lambda pin: pin[0]):
-            if pin_row == row and net not in nets:
-                nets.append(net)
-        channel_bottom = y0 + above + CHANNEL_MARGIN
-        channels.append((channel_bottom, nets))
-        y = channel_bottom + len(nets) * TRACK_PITCH + CHANNEL_MARGIN
+    # Rows in pairs about a shared channel; the upper row of a pair is mirrored
+    for first in range(0, len(FLOORPLAN), 2):
+        pair = FLOORPLAN[first:first + 2]
+        drawing.channel = len(channels)
+        for position, groups in enumerate(pair):
+            prepared = [(kind, net, group_units((kind, net, names), devices)) for kind, net, names in groups]
+            below = max(group_extent(kind, units)[0] for kind, net, units in prepared)
+            above = max(group_extent(kind, units)[1] for kind, net, units in prepared)
+            if position == 0:
+                y0 = y + below
+                drawing.axis = None
+                channel_bottom = y0 + above + CHANNEL_MARGIN
+            else:
+                y0 = channel_top + CHANNEL_MARGIN + above
+                drawing.axis = y0
+            x = 0.0
+            for index, (kind, net, units) in enumerate(prepared):
+                if index:
+                    x += GROUP_GAP
+                x = draw_group(drawing, kind, net, units, x, y0)
+            for kind, net, names in groups:
+                placed.update(name.split(".")[0] for name in names if not name.startswith("dummy:"))
+            right_edge = max(right_edge, x)
+
+            if position == 0:
+                nets = []
+                for pin_x, pin_y, net, channel, down in sorted(drawing.pins, key=lambda pin: pin[0]):
+                    if channel == drawing.channel and net not in nets:
+                        nets.append(net)
+                if len(pair) == 2:
+                    for groups_above in pair[1:]:
+                        for kind, net, names in groups_above:
+                            for name in names:
+                                unit = unit_of(name, devices)
+                                for terminal in ("d", "g", "s", "top", "bottom"):
+                                    if unit.get(terminal) and unit[terminal] not in nets:
+                                        nets.append(unit[terminal])
+                            for extra in (net, "vdd"):
+                                if extra and extra not in nets:
+                                    nets.append(extra)
+                count = len(nets) if plan is None else plan["counts"][len(channels)]
+                channel_top = channel_bottom + count * TRACK_PITCH
+                channels.append((channel_bottom, nets))
+                y = channel_top + CHANNEL_MARGIN
+            else:
+                y = y0 + below + 1.0      # wells of two pairs stay 0.62 um apart
+        drawing.axis = None
 
     missing = set(devices) - placed
     if missing:
         raise RuntimeError(f"devices not placed: {sorted(missing)}")
 
-    route(drawing, channels, right_edge)
+    return drawing, channels, right_edge
+
+
+def build():
+    # Pin columns do not depend on the channel heights, so a first placement plans the tracks
+    drawing, channels, right_edge = place()
+    plan = plan_tracks(drawing, channels, right_edge)
+    drawing, channels, right_edge = place(plan)
+    route(drawing, channels, plan)
     return drawing
 
 
 # ROUTING
-# Every pin rises on Metal2 to its net's Metal3 track in the channel above its row. A net in more
-# than one channel is joined by a Metal4 riser right of the rows; risers share a column where
+# Every pin reaches its net's Metal3 track in the channel of its row pair, on Metal2 from the
+# lower row and on Metal4 from the mirrored upper row. A net in more than one channel is joined
+# by a Metal4 riser right of the rows. Risers share a column, and nets share a track, wherever
 # their spans do not meet.
 
-def route(drawing, channels, right_edge):
-    tracks = {}             # net -> list of (y, left, right)
-    for row, (bottom, nets) in enumerate(channels):
-        for index, net in enumerate(nets):
-            y_track = bottom + TRACK_PITCH / 2 + index * TRACK_PITCH
-            xs = []
-            for pin_x, pin_y, pin_net, pin_row in drawing.pins:
-                if pin_row == row and pin_net == net:
-                    drawing.box(METAL2, pin_x - PAD / 2, pin_y - PAD / 2, pin_x + PAD / 2, y_track + PAD / 2)
-                    drawing.square(VIA2, pin_x, y_track, VIA)
-                    xs.append(pin_x)
-            tracks.setdefault(net, []).append([y_track, min(xs) - PAD / 2, max(xs) + PAD / 2])
+def plan_tracks(drawing, channels, right_edge):
+    spans = {}              # (channel, net) -> [left, right]
+    for pin_x, pin_y, net, channel, down in drawing.pins:
+        span = spans.setdefault((channel, net), [pin_x, pin_x])
+        span[0], span[1] = min(span[0], pin_x), max(span[1], pin_x)
 
-    columns = []            # per column: list of (low, high)
+    # Riser columns by the channels that a net spans
+    reach = {}
+    for channel, net in spans:
+        low, high = reach.get(net, (channel, channel))
+        reach[net] = (min(low, channel), max(high, channel))
+    columns = []
     risers = {}
-    first_column = right_edge + 1.5
-    for net in sorted(tracks, key=lambda name: min(track[0] for track in tracks[name])):
-        if len(tracks[net]) < 2:
+    for net in sorted(reach, key=lambda name: (reach[name][0], -reach[name][1], name)):
+        low, high = reach[net]
+        if low == high:
             continue
-        low = min(track[0] for track in tracks[net]) - 1.0
-        high = max(track[0] for track in tracks[net]) + 1.0
-        for index, spans in enumerate(columns):
-            if all(high < span_low or low > span_high for span_low, span_high in spans):
-                spans.append((low, high))
+        for index, taken in enumerate(columns):
+            if all(high < start or low > end for start, end in taken):
+                taken.append((low, high))
                 break
         else:
             index = len(columns)
             columns.append([(low, high)])
-        risers[net] = first_column + index * RISER_PITCH
+        risers[net] = right_edge + 1.5 + index * RISER_PITCH
+
+    # Tracks by the left edge
+    assignment, counts = {}, []
+    for channel in range(len(channels)):
+        segments = []
+        for (span_channel, net), (left, right) in spans.items():
+            if span_channel == channel:
+                segments.append((left - PAD / 2, max(risers.get(net, right), right) + PAD / 2, net))
+        ends = []
+        for left, right, net in sorted(segments):
+            for index, end in enumerate(ends):
+                if left > end + 0.5:
+                    break
+            else:
+                index = len(ends)
+                ends.append(None)
+            ends[index] = max(right, left + 0.6)
+            assignment[(channel, net)] = index
+        counts.append(len(ends))
+    return dict(risers=risers, assignment=assignment, counts=counts)
+
+
+def route(drawing, channels, plan):
+    tracks = {}             # net -> list of [y, left, right]
+    for row, (bottom, nets) in enumerate(channels):
+        for net in nets:
+            if (row, net) not in plan["assignment"]:
+                continue
+            y_track = bottom + TRACK_PITCH / 2 + plan["assignment"][(row, net)] * TRACK_PITCH
+            xs = []
+            for pin_x, pin_y, pin_net, channel, down in drawing.pins:
+                if channel != row or pin_net != net:
+                    continue
+                if down:
+                    # Down to the channel on Metal4, clear of the lower row's Metal2
+                    for layer in (METAL2, METAL3):
+                        drawing.square(layer, pin_x, pin_y, 0.4)
+                    drawing.square(VIA2, pin_x, pin_y, VIA)
+                    drawing.square(VIA3, pin_x, pin_y, VIA)
+                    drawing.box(METAL4, pin_x - PAD / 2, y_track - PAD / 2, pin_x + PAD / 2, pin_y + PAD / 2)
+                    drawing.square(VIA3, pin_x, y_track, VIA)
+                else:
+                    drawing.box(METAL2, pin_x - PAD / 2, pin_y - PAD / 2, pin_x + PAD / 2, y_track + PAD / 2)
+                    drawing.square(VIA2, pin_x, y_track, VIA)
+                xs.append(pin_x)
+            tracks.setdefault(net, []).append([y_track, min(xs) - PAD / 2, max(xs) + PAD / 2])
 
     for net, net_tracks in tracks.items():
-        if net in risers:
-            x_riser = risers[net]
+        if net in plan["risers"]:
+            x_riser = plan["risers"][net]
             for track in net_tracks:
                 track[2] = x_riser + PAD / 2
                 drawing.square(VIA3, x_riser, track[0], VIA)
@@ -432,13 +523,18 @@ def route(drawing, channels, right_edge):
         for y_track, left, right in net_tracks:
             drawing.box(METAL3, left, y_track - PAD / 2, max(right, left + 0.6), y_track + PAD / 2)
 
-    # Port labels on the first track of each port
-    for net in PORTS:
-        if net not in tracks:
-            raise RuntimeError(f"port {net} has no track")
-        y_track, left, right = tracks[net][0]
-        drawing.box(METAL3_PIN, left, y_track - PAD / 2, left + 0.6, y_track + PAD / 2)
-        for layer in (METAL3_PIN, METAL3_TEXT):
+    # Labels on the first track of every net, so the extraction keeps the schematic's names;
+    # ports on the pin layer too
+    missing = set(PORTS) - set(tracks)
+    if missing:
+        raise RuntimeError(f"ports without a track: {sorted(missing)}")
+    for net, net_tracks in tracks.items():
+        y_track, left, right = net_tracks[0]
+        layers = [METAL3_TEXT]
+        if net in PORTS:
+            layers.append(METAL3_PIN)
+            drawing.box(METAL3_PIN, left, y_track - PAD / 2, left + 0.6, y_track + PAD / 2)
+        for layer in layers:
             drawing.top.shapes(drawing.layout.layer(*layer)).insert(
                 db.Text(net, db.Trans(um(left + 0.3), um(y_track))))
 
@@ -454,6 +550,10 @@ def main(argv):
     print(f"ccccta: {box.width():.1f} x {box.height():.1f} um")
     for net, size_x, size_y in drawing.isolboxes:
         print(f"isolbox on {net}: l={size_x:g}u w={size_y:g}u")
+    for net, size_x, size_y in drawing.wells:
+        if net != "vdd":
+            print(f"n-well on {net}: {size_x:.2f} x {size_y:.2f} um, area {size_x * size_y:.1f} um2, "
+                  f"perimeter {2 * (size_x + size_y):.1f} um")
     return 0
 
 

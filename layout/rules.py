@@ -201,11 +201,11 @@ def wide_spacing(layout, cell):
 
 # PORT LABELS
 #
-# With a netlist given, the texts on metal in the top cell must name exactly the ports of
-# the cell's subcircuit there, so the figures belong to the circuit that was extracted.
+# With a netlist given, the texts on the metal pin layers in the top cell must name exactly
+# the ports of the cell's subcircuit there, so the figures belong to the circuit that was
+# extracted. Texts on the metal text layers name inner nets and are not ports.
 
-METAL_TEXTS = [(8, 25), (8, 2), (10, 25), (10, 2), (30, 25), (30, 2), (50, 25), (50, 2), (67, 25),
-               (67, 2), (126, 25), (126, 2), (134, 25), (134, 2)]
+METAL_PINS = [(8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (126, 2), (134, 2)]
 
 
 def netlist_ports(path, name):
@@ -222,7 +222,7 @@ def netlist_ports(path, name):
 
 def port_labels(layout, cell):
     labels = set()
-    for layer in METAL_TEXTS:
+    for layer in METAL_PINS:
         index = layout.find_layer(*layer)
         if index is None:
             continue

@@ -257,7 +257,9 @@ def labelled_gds(path, labels):
         top.shapes(layout.layer(*layer)).insert(shape)
     for number, label in enumerate(labels):
         top.shapes(layout.layer(30, 0)).insert(db.DBox(number, 5, number + 0.5, 5.5))
-        top.shapes(layout.layer(30, 25)).insert(db.DText(label, db.DTrans(number + 0.25, 5.25)))
+        top.shapes(layout.layer(30, 2)).insert(db.DText(label, db.DTrans(number + 0.25, 5.25)))
+    # an inner net's name on the text layer is no port
+    top.shapes(layout.layer(30, 25)).insert(db.DText("inner", db.DTrans(0.25, 5.25)))
     layout.write(str(path))
     return str(path)
 
