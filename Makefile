@@ -2,7 +2,7 @@ CONFIG := signoff/hakea_band.toml
 SIM := signoff sim $(CONFIG)
 NTYP_LOG := build/signoff/hakea_band.sim.n_typ/spec/n_typ/tt/run.log
 
-.PHONY: typical test build layout n_typ signoff clean
+.PHONY: typical test build layout picture n_typ signoff clean
 
 # Channel at the typical corner, both ranges
 typical: build
@@ -25,6 +25,10 @@ build/gds/ccccta.gds: layout/ccccta.py spice/ccccta.spice
 
 build/pex/ccccta.spice: build/gds/ccccta.gds layout/extract.py spice/ccccta.spice
 	python3 layout/extract.py build/gds/ccccta.gds ccccta spice/ccccta.spice $@
+
+# The committed picture of the core, written from the GDS
+picture: build/gds/ccccta.gds layout/render.py
+	python3 layout/render.py build/gds/ccccta.gds ccccta doc/ccccta.png 480
 
 build/n_typ.inc: benches/n_typ.sp benches/write_n_typ.py
 	$(SIM) n_typ --corner tt

@@ -11,6 +11,8 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.
 MAGICRC = os.path.join(TECH, "magic", "ihp-sg13g2.magicrc")
 KIT_LVS = os.path.join(TECH, "klayout", "tech", "lvs", "run_lvs.py")
 
+# Capacitors under 10 aF are left out: Magic writes some at exactly zero, and with them in the
+# channel ngspice found no operating point at tt in the upper range, 1 kHz.
 MAGIC_SCRIPT = """\
 gds read {gds}
 load {cell}
@@ -19,7 +21,7 @@ load {cell}_flat
 select top cell
 extract path {work}
 extract all
-ext2spice cthresh 0
+ext2spice cthresh 0.01
 ext2spice subcircuit top on
 ext2spice -p {work} -o {work}/magic.spice
 quit -noprompt

@@ -2,7 +2,7 @@
 
 hakea-band is a current-mode band-pass channel for the acoustic wake-up path of a hearing wearable. It is a universal biquad of two CCCCTAs (a translinear CCCII with a multi-tanh doublet OTA in each) and two grounded 20 pF cap_cmim capacitors, on IHP SG13G2 sg13_lv devices in weak inversion. It runs from one supply of 1.08 to 1.32 V at 0 to 70 C and draws about a microamp. Its pole frequency follows a master bias current, a pin selects a range of 200 Hz to 1 kHz or 1 to 5 kHz, and a two-bit code sets Q to 4, 2, 1.33 or 1 without moving f0.
 
-This release is the first cut on transistors. Every block exists at transistor level and the channel filters at the typical corner. The core is not drawn yet, and the model, the control logic and the datasheet follow.
+This release is the first cut on transistors. Every block exists at transistor level and the channel filters at the typical corner. The core (ccccta) is drawn, and every channel bench simulates its extraction. The model, the control logic and the datasheet follow.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet) with estimated wire loads, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
+All figures below come from the schematic with estimated wire loads, made before the core was drawn, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
@@ -82,6 +82,8 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 |---|---|
 | `make typical` | the main job: the channel simulated at typical, both ranges (f0, function, THD, supply, DR) |
 | `make test` | the tests of the project's own measurement code |
+| `make layout` | the core's GDS (build/gds/ccccta.gds) and its extraction (build/pex/ccccta.spice) |
+| `make picture` | doc/ccccta.png from the core's GDS |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: install, build, tests, sign-off, and the pending list |
 
@@ -93,8 +95,9 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 |---|---|
 | spice/ | ccccta, infol, biasbank (the leaf cells) and hakea_band (the channel) |
 | benches/ | one deck a row, block benches, the channel bench include, the n_typ include and the post-processing of the decks |
-| signoff/ | hakea_band.toml, the locked limits copy and pending |
+| layout/ | the core's layout script, its extraction, the own LVS match, the LU.b and wide-metal spacing measurement, and the picture's script |
+| signoff/ | hakea_band.toml and ccccta.toml, the locked limits copies and pending |
 | tests/ | tests of the measurement code, cases/ (inputs written here) and faults/ (planted bugs) |
 | doc/ | design_review.rst and the design notes |
 
-The tests need Python 3 with NumPy and pytest. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT are taken from the machine.
+The tests need Python 3 with NumPy, pytest and the klayout module. ngspice 45, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT are taken from the machine.
