@@ -76,6 +76,79 @@ def magic_netlist(gds, cell, work):
     return ports, [line for line in body if not shorted(line)]
 
 
+# FINGERS TO DEVICES
+# Magic writes a device for each finger. Parallel fingers are joined into one device with
+# their widths, junction areas and perimeters summed, and a device that matches exactly one
+# of the schematic's takes its name, so benches can probe and alter it as in the schematic.
+
+def number(text):
+    scale = {"u": 1e-6, "p": 1e-12, "f": 1e-15, "n": 1e-9, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([upfnm]?)", text)
+    if match is None:
+        raise ExtractError(f"unreadable value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def mos(words):
+    params = {key.lower(): number(value) for key, value in (word.split("=") for word in words[6:])}
+    return dict(name=words[0], d=words[1], g=words[2], s=words[3], b=words[4], model=words[5],
+                w=params["w"], l=params["l"], ng=int(params.get("ng", 1)), area_d=params.get("ad", 0.0),
+                area_s=params.get("as", 0.0), perimeter_d=params.get("pd", 0.0), perimeter_s=params.get("ps", 0.0))
+
+
+def key(device):
+    return (device["model"], device["g"], device["b"], round(device["l"] * 1e9), frozenset((device["d"], device["s"])))
+
+
+def schematic_devices(path, cell):
+    devices, inside = [], False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) > 5 and words[5].startswith("sg13_"):
+            devices.append(mos(words))
+    return devices
+
+
+def join_fingers(body, reference):
+    groups, others = {}, []
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "xX" and len(words) > 5 and words[5].startswith("sg13_"):
+            device = mos(words)
+            groups.setdefault(key(device), []).append(device)
+        else:
+            others.append(line)
+
+    by_key = {}
+    for device in reference:
+        by_key.setdefault(key(device), []).append(device)
+
+    joined = []
+    for index, (group_key, fingers) in enumerate(sorted(groups.items(), key=lambda item: item[1][0]["name"])):
+        width = sum(finger["w"] for finger in fingers)
+        matches = [device for device in by_key.get(group_key, []) if abs(device["w"] - width) < 0.01 * width]
+        first = matches[0] if len(matches) == 1 else fingers[0]
+        name = first["name"] if len(matches) == 1 else f"xj{index}"
+        drain, source = first["d"], first["s"]
+        sums = dict(area_d=0.0, area_s=0.0, perimeter_d=0.0, perimeter_s=0.0)
+        for finger in fingers:
+            turned = finger["d"] != drain
+            sums["area_d"] += finger["area_s"] if turned else finger["area_d"]
+            sums["area_s"] += finger["area_d"] if turned else finger["area_s"]
+            sums["perimeter_d"] += finger["perimeter_s"] if turned else finger["perimeter_d"]
+            sums["perimeter_s"] += finger["perimeter_d"] if turned else finger["perimeter_s"]
+        joined.append(f"{name} {drain} {first['g']} {source} {first['b']} {first['model']} "
+                      f"w={width * 1e6:.4g}u l={first['l'] * 1e6:.4g}u ng={len(fingers)} "
+                      f"ad={sums['area_d'] * 1e12:.5g}p as={sums['area_s'] * 1e12:.5g}p "
+                      f"pd={sums['perimeter_d'] * 1e6:.5g}u ps={sums['perimeter_s'] * 1e6:.5g}u")
+    named = sum(1 for line in joined if not line.startswith("xj"))
+    return joined + others, named
+
+
 def shorted(line):
     # Dummies with every terminal on one net are dropped
     words = line.split()
@@ -115,6 +188,7 @@ def main(argv):
         ports = schematic_ports(schematic, cell)
         with tempfile.TemporaryDirectory() as work:
             magic_ports, body = magic_netlist(gds, cell, work)
+            body, named = join_fingers(body, schematic_devices(schematic, cell))
             wells = isolboxes(gds, cell, work)
         if set(magic_ports) != set(ports):
             raise ExtractError(f"ports differ: layout {sorted(magic_ports)}, schematic {sorted(ports)}")
@@ -133,8 +207,8 @@ def main(argv):
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as stream:
         stream.write("\n".join(lines) + "\n")
-    devices = sum(1 for line in body if re.match(r"[xXmM]", line))
-    print(f"{cell}: {devices} devices, {len(wells)} isolated wells")
+    devices = sum(1 for line in body if " sg13_" in line)
+    print(f"{cell}: {devices} devices, {named} named as in the schematic, {len(wells)} isolated wells")
     return 0
 
 

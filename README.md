@@ -72,6 +72,27 @@ At tt with Q set to 2 (code 1) and no mismatch, Q comes to 2.00 to 2.03 at the f
 
 What is not met or not built is listed in signoff/pending with its reason, and CI prints that list. The design notes in doc/notes/ give the cause and the status of each miss, and doc/design_review.rst keeps the review table.
 
+## Core layout
+
+![ccccta](doc/ccccta.png)
+
+The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). Its configuration, signoff/ccccta.toml, holds the core alone. The figures below come from `signoff run signoff/ccccta.toml` and from single benches of the channel at tt (extracted core, the other blocks from the schematic), each next to the same run on the schematic.
+
+| Row or bench | Limit | Extracted | Schematic |
+|---|---|---|---|
+| DRC (the kit's KLayout deck) | no error | none | |
+| lvs_isolbox (own match, netgen) | match | match | |
+| lub_distance (LU.b) | at most 20 um | 9.05 um | |
+| wide_spacing (M1.e to TM2.bR) | no pair | none | |
+| core_law, tt | 0.75 to 1.25 | 0.976 to 1.010 | 0.976 to 1.011 |
+| core_law, ss_cold | 0.75 to 1.25 | 0.975 to 1.005 | 0.975 to 1.005 |
+| core_law, ff_hot | 0.75 to 1.25 | 0.962 to 1.037 | 0.962 to 1.036 |
+| ccccta_block rx_ratio, tt | 0.9 to 1.1 | 0.981 to 1.033 | 0.981 to 1.033 |
+| ccccta_block gm_ratio, tt | 0.9 to 1.1 | 0.984 to 1.002 | 0.984 to 1.002 |
+| f0_law, tt | 0.75 to 1.25 | 0.937 to 1.007 | 0.968 to 1.022 |
+
+signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). doc/notes/ccccta-layout.md describes the floorplan, the wells and the extraction.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs the benches at every corner and holds each figure to the specification's limits (signoff/hakea_band.limits.toml, a copy of the locked file). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.

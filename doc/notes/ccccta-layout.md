@@ -24,6 +24,10 @@ We changed the netlist in two places, and both leave the circuit the same:
 
 The wire loads of spice/ccccta.spice are gone, since every bench now simulates the extraction.
 
+## Extracted against schematic
+
+The core's own figures do not move: core_law and ccccta_block agree with the schematic within 0.001 at every corner and setting they cover (README, Core layout). The channel's f0 falls by 1.4 to 3.2% at tt (`signoff sim signoff/hakea_band.toml f0_law --corner tt`, extracted core against the same run with `--schematic`): 1.007, 0.983, 0.975 and 0.937 of the law at 200 Hz, 1 kHz (upper range), 1 kHz (lower range) and 5 kHz, against 1.022, 1.004, 0.991 and 0.968. The pins of the two cores that sit on c1 carry 345 fF of wiring and those on c2 174 fF, 1.7 and 0.9% of the 20 pF, which accounts for about 1.3% at every setting. The rest grows with f0, so it comes from the inner nodes (d4 carries 216 fF, the OTA loads a and b 257 and 213 fF).
+
 ## Drawn n-wells of the loop PMOS
 
 The channel places an n-well junction for M2 and M4 (ddnwpsub, 14 x 5 um each, an estimate). The drawn wells are:
@@ -39,6 +43,8 @@ The well on ta has no junction in the channel yet.
 ## Extraction and LVS
 
 Magic has no isolbox device, so signoff asks for the project's own extraction. layout/extract.py flattens the cell in Magic and extracts its devices and wiring capacitance, and takes the isolated wells from the kit's KLayout deck, which extracts one isolbox for each well with the well's net and the substrate's (build/pex/ccccta.spice). The kit's deck leaves nBuLay on a net of its own, so the buried layer is given the ring's net, vdd.
+
+Magic writes a device for each finger. The extraction joins parallel fingers into one device with their widths, junction areas and perimeters summed, and names it as in the schematic where exactly one schematic device matches (all 114 do). Benches can then probe and alter devices of the extracted core by their schematic names, as the powerup bench does with xp4a, xn3au and xn3al. Every net is labelled in the layout, so inner nets keep their names too (v(xdut.xcc1.g1)).
 
 signoff's LVS refuses the schematic: "in the schematic, xiso1a uses isolbox, which is neither a defined subcircuit nor a device of the kit". This stands in signoff/pending as a 'tool:' row. The row lvs_isolbox stands in for it: layout/lvs.py matches the extraction against the schematic with netgen and the kit's setup, the isolbox instances by their nets.
 
