@@ -76,7 +76,7 @@ What is not met or not built is listed in signoff/pending with its reason, and C
 
 ![ccccta](doc/ccccta.png)
 
-The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). Its configuration, signoff/ccccta.toml, holds the core alone. The figures below come from `signoff run signoff/ccccta.toml` and from single benches of the channel at tt (extracted core, the other blocks from the schematic), each next to the same run on the schematic.
+The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). The core's configuration, signoff/ccccta.toml, holds the core alone. The figures below come from `signoff run signoff/ccccta.toml` and from single benches of the channel at tt (extracted core, the other blocks from the schematic), each next to the same run on the schematic.
 
 | Row or bench | Limit | Extracted | Schematic |
 |---|---|---|---|
@@ -84,14 +84,15 @@ The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) a
 | lvs_isolbox (own match, netgen) | match | match | |
 | lub_distance (LU.b) | at most 20 um | 9.05 um | |
 | wide_spacing (M1.e to TM2.bR) | no pair | none | |
-| core_law, tt | 0.75 to 1.25 | 0.976 to 1.010 | 0.976 to 1.011 |
+| core_law, tt | 0.75 to 1.25 | 0.976 to 1.011 | 0.976 to 1.011 |
 | core_law, ss_cold | 0.75 to 1.25 | 0.975 to 1.005 | 0.975 to 1.005 |
 | core_law, ff_hot | 0.75 to 1.25 | 0.962 to 1.037 | 0.962 to 1.036 |
 | ccccta_block rx_ratio, tt | 0.9 to 1.1 | 0.981 to 1.033 | 0.981 to 1.033 |
 | ccccta_block gm_ratio, tt | 0.9 to 1.1 | 0.984 to 1.002 | 0.984 to 1.002 |
-| f0_law, tt | 0.75 to 1.25 | 0.937 to 1.007 | 0.968 to 1.022 |
+| f0_law, tt | 0.75 to 1.25 | 0.939 to 1.008 | 0.968 to 1.022 |
+| powerup_c1, tt, 1 kHz (upper range), Q = 2, Z2+ gain 0.97 | at most 10 mV | 0.71 mV | |
 
-signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). doc/notes/ccccta-layout.md describes the floorplan, the wells and the extraction.
+The other rows of the channel have not been run on the extracted core yet, so the Results above still come from the schematic. signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). The design note Core layout describes the floorplan, the wells and the extraction.
 
 ## Sign-off
 

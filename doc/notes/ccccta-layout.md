@@ -26,7 +26,7 @@ The wire loads of spice/ccccta.spice are gone, since every bench now simulates t
 
 ## Extracted against schematic
 
-The core's own figures do not move: core_law and ccccta_block agree with the schematic within 0.001 at every corner and setting they cover (README, Core layout). The channel's f0 falls by 1.4 to 3.2% at tt (`signoff sim signoff/hakea_band.toml f0_law --corner tt`, extracted core against the same run with `--schematic`): 1.007, 0.983, 0.975 and 0.937 of the law at 200 Hz, 1 kHz (upper range), 1 kHz (lower range) and 5 kHz, against 1.022, 1.004, 0.991 and 0.968. The pins of the two cores that sit on c1 carry 345 fF of wiring and those on c2 174 fF, 1.7 and 0.9% of the 20 pF, which accounts for about 1.3% at every setting. The rest grows with f0, so it comes from the inner nodes (d4 carries 216 fF, the OTA loads a and b 257 and 213 fF).
+The core's own figures do not move: core_law and ccccta_block agree with the schematic within 0.001 at every corner and setting they cover (README, Core layout). The channel's f0 falls by 1.4 to 3.0% at tt (`signoff sim signoff/hakea_band.toml f0_law --corner tt`, extracted core against the same run with `--schematic`): 1.008, 0.984, 0.976 and 0.939 of the law at 200 Hz, 1 kHz (upper range), 1 kHz (lower range) and 5 kHz, against 1.022, 1.004, 0.991 and 0.968. The pins of the two cores that sit on c1 carry 345 fF of wiring and those on c2 174 fF, 1.7 and 0.9% of the 20 pF, which by estimate accounts for about 1.3% at every setting. The rest grows with f0, so it comes from the inner nodes (d4 carries 216 fF, the OTA loads a and b 257 and 213 fF).
 
 ## Drawn n-wells of the loop PMOS
 
@@ -34,8 +34,8 @@ The channel places an n-well junction for M2 and M4 (ddnwpsub, 14 x 5 um each, a
 
 | Well | Drawn | Area | Perimeter |
 |---|---|---|---|
-| M2, on y | two wells of 9.36 x 8.06 um | 150.8 um2 | 69.6 um |
-| M4, on x | one well of 9.36 x 8.06 um | 75.4 um2 | 34.8 um |
+| M2, on y | two wells of 9.36 x 8.06 um, each with a dummy | 150.8 um2 | 69.6 um |
+| M4, on x | one well of 9.36 x 8.06 um, both halves | 75.4 um2 | 34.8 um |
 | regulator pair, on ta | one well of 9.36 x 5.06 um | 47.4 um2 | 28.8 um |
 
 The well on ta has no junction in the channel yet.
@@ -44,7 +44,7 @@ The well on ta has no junction in the channel yet.
 
 Magic has no isolbox device, so signoff asks for the project's own extraction. layout/extract.py flattens the cell in Magic and extracts its devices and wiring capacitance, and takes the isolated wells from the kit's KLayout deck, which extracts one isolbox for each well with the well's net and the substrate's (build/pex/ccccta.spice). The kit's deck leaves nBuLay on a net of its own, so the buried layer is given the ring's net, vdd.
 
-Magic writes a device for each finger. The extraction joins parallel fingers into one device with their widths, junction areas and perimeters summed, and names it as in the schematic where exactly one schematic device matches (all 114 do). Benches can then probe and alter devices of the extracted core by their schematic names, as the powerup bench does with xp4a, xn3au and xn3al. Every net is labelled in the layout, so inner nets keep their names too (v(xdut.xcc1.g1)).
+Magic writes a device for each finger. The extraction joins parallel fingers into one device with their widths, junction areas and perimeters summed, and names it as in the schematic where exactly one schematic device matches (all 114 do). Benches can then probe and alter devices of the extracted core by their schematic names, as the powerup bench does with xp4a, xn3au and xn3al. Every net is labelled in the layout, so inner nets keep their names too, which the channel's .nodeset on v(xdut.xcc1.g1) needs.
 
 signoff's LVS refuses the schematic: "in the schematic, xiso1a uses isolbox, which is neither a defined subcircuit nor a device of the kit". This stands in signoff/pending as a 'tool:' row. The row lvs_isolbox stands in for it: layout/lvs.py matches the extraction against the schematic with netgen and the kit's setup, the isolbox instances by their nets.
 
@@ -52,6 +52,5 @@ signoff's LVS refuses the schematic: "in the schematic, xiso1a uses isolbox, whi
 
 - Minimum area of Metal3 and Metal4 (M3.d, M4.d, 0.144 um2) at the capacitor's via stacks. Cause: pads of 0.29 um. Fix: 0.4 um pads in every via stack.
 - NWell space (NW.b, 0.62 um) between the n-wells of two PMOS rows of adjacent pairs, which were 0.5 um apart. Fix: 1 um between pairs.
-- Every channel bench stopped on `.nodeset v(xdut.xcc1.g1)`, because the extraction had no net named g1. Fix: every net is labelled on the Metal3 text layer, so Magic keeps the schematic's names.
 - With port labels on the pin layer only, the kit's deck named no net and the own match failed on the isolboxes. Fix: ports are labelled on the text layer too.
-- With the extracted core, f0_law at tt, 1 kHz of the upper range found no operating point (gmin and source stepping failed, then the transient fallback). Magic had written 87 capacitors of exactly zero. With every capacitor under 10 aF left out (154 of them), the same deck converges by gmin stepping, so the extraction now drops them (`ext2spice cthresh 0.01`).
+- With the extracted core, f0_law at tt, 1 kHz of the upper range found no operating point (gmin and source stepping failed, then the transient fallback). Magic had written 87 capacitors of exactly zero. With every capacitor under 10 aF left out (154 of them), an operating-point run of the same deck converged by gmin stepping, and so did the whole bench, so the extraction now drops them (`ext2spice cthresh 0.01`).
