@@ -16,6 +16,10 @@ def main(argv):
         print("usage: lvs.py EXTRACTED SCHEMATIC CELL", file=sys.stderr)
         return 2
     extracted, schematic, cell = argv[1:]
+    for path in (extracted, schematic):
+        if not os.path.isfile(path):
+            print(f"lvs.py: {path}: no such file", file=sys.stderr)
+            return 1
     with tempfile.TemporaryDirectory() as work:
         layout_side = os.path.join(work, "layout.spice")
         schematic_side = os.path.join(work, "schematic.spice")
