@@ -2,9 +2,9 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech")
@@ -186,10 +186,13 @@ def main(argv):
     gds, cell, schematic, out = (os.path.abspath(argv[1]), argv[2], argv[3], argv[4])
     try:
         ports = schematic_ports(schematic, cell)
-        with tempfile.TemporaryDirectory() as work:
-            magic_ports, body = magic_netlist(gds, cell, work)
-            body, named = join_fingers(body, schematic_devices(schematic, cell))
-            wells = isolboxes(gds, cell, work)
+        # Logs stay beside the netlist
+        work = os.path.abspath(os.path.join(os.path.dirname(out), f"{cell}.work"))
+        shutil.rmtree(work, ignore_errors=True)
+        os.makedirs(work)
+        magic_ports, body = magic_netlist(gds, cell, work)
+        body, named = join_fingers(body, schematic_devices(schematic, cell))
+        wells = isolboxes(gds, cell, work)
         if set(magic_ports) != set(ports):
             raise ExtractError(f"ports differ: layout {sorted(magic_ports)}, schematic {sorted(ports)}")
         if not wells:
