@@ -2,7 +2,7 @@
 
 hakea-band is a current-mode band-pass channel for the acoustic wake-up path of a hearing wearable. It is a universal biquad of two CCCCTAs (a translinear CCCII with a multi-tanh doublet OTA in each) and two grounded 20 pF cap_cmim capacitors, on IHP SG13G2 sg13_lv devices in weak inversion. It runs from one supply of 1.08 to 1.32 V at 0 to 70 C and draws about a microamp. Its pole frequency follows a master bias current, a pin selects a range of 200 Hz to 1 kHz or 1 to 5 kHz, and a two-bit code sets Q to 4, 2, 1.33 or 1 without moving f0.
 
-This release is the first cut on transistors. Every block exists at transistor level and the channel filters at the typical corner. The core is not drawn yet, and the model, the control logic and the datasheet follow.
+This release is the first cut on transistors. Every block exists at transistor level and the channel filters at the typical corner. The core (ccccta) is drawn, and every channel bench simulates its extraction. The model, the control logic and the datasheet follow.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet) with estimated wire loads, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
+All figures below come from the schematic with estimated wire loads, made before the core was drawn, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
@@ -72,6 +72,28 @@ At tt with Q set to 2 (code 1) and no mismatch, Q comes to 2.00 to 2.03 at the f
 
 What is not met or not built is listed in signoff/pending with its reason, and CI prints that list. The design notes in doc/notes/ give the cause and the status of each miss, and doc/design_review.rst keeps the review table.
 
+## Core layout
+
+![ccccta](doc/ccccta.png)
+
+The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). The core's configuration, signoff/ccccta.toml, holds the core alone. The figures below come from `signoff run signoff/ccccta.toml` and from single benches of the channel at tt (extracted core, the other blocks from the schematic), each next to the same run on the schematic.
+
+| Row or bench | Limit | Extracted | Schematic |
+|---|---|---|---|
+| DRC (the kit's KLayout deck) | no error | none | |
+| lvs_isolbox (own match, netgen) | match | match | |
+| lub_distance (LU.b) | at most 20 um | 9.05 um | |
+| wide_spacing (M1.e to TM2.bR) | no pair | none | |
+| core_law, tt | 0.75 to 1.25 | 0.976 to 1.011 | 0.976 to 1.011 |
+| core_law, ss_cold | 0.75 to 1.25 | 0.975 to 1.005 | 0.975 to 1.005 |
+| core_law, ff_hot | 0.75 to 1.25 | 0.962 to 1.037 | 0.962 to 1.036 |
+| ccccta_block rx_ratio, tt | 0.9 to 1.1 | 0.981 to 1.033 | 0.981 to 1.033 |
+| ccccta_block gm_ratio, tt | 0.9 to 1.1 | 0.984 to 1.002 | 0.984 to 1.002 |
+| f0_law, tt | 0.75 to 1.25 | 0.939 to 1.008 | 0.968 to 1.022 |
+| powerup_c1, tt, 1 kHz (upper range), Q = 2, Z2+ gain 0.97 | at most 10 mV | 0.71 mV | |
+
+The other rows of the channel have not been run on the extracted core yet, so the Results above still come from the schematic. signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). The design note Core layout describes the floorplan, the wells and the extraction.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs the benches at every corner and holds each figure to the specification's limits (signoff/hakea_band.limits.toml, a copy of the locked file). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
@@ -82,6 +104,8 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 |---|---|
 | `make typical` | the main job: the channel simulated at typical, both ranges (f0, function, THD, supply, DR) |
 | `make test` | the tests of the project's own measurement code |
+| `make layout` | the core's GDS (build/gds/ccccta.gds) and its extraction (build/pex/ccccta.spice) |
+| `make picture` | doc/ccccta.png from the core's GDS |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: install, build, tests, sign-off, and the pending list |
 
@@ -93,8 +117,9 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 |---|---|
 | spice/ | ccccta, infol, biasbank (the leaf cells) and hakea_band (the channel) |
 | benches/ | one deck a row, block benches, the channel bench include, the n_typ include and the post-processing of the decks |
-| signoff/ | hakea_band.toml, the locked limits copy and pending |
+| layout/ | the core's layout script, its extraction, the own LVS match, the LU.b and wide-metal spacing measurement, and the picture's script |
+| signoff/ | hakea_band.toml and ccccta.toml, the locked limits copies and pending |
 | tests/ | tests of the measurement code, cases/ (inputs written here) and faults/ (planted bugs) |
 | doc/ | design_review.rst and the design notes |
 
-The tests need Python 3 with NumPy and pytest. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT are taken from the machine.
+The tests need Python 3 with NumPy, pytest and the klayout module. ngspice 45, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT are taken from the machine.
