@@ -173,5 +173,92 @@ Found in design
        source (``infol_dc`` at the three corners, run with ``signoff sim``).
      - Row stability; ``infol_dc`` and ``infol_loop`` at the block level.
 
-Deviations D3 and D4 change the plan and have not yet had the independent review that the
-plan had.
+Review of the first cut
+-----------------------
+
+The channel as built was read with the requirements by a reviewer who had no part in it. Each
+finding below has its test or run. Figures are from the schematic, each in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The function deck fixed top = 1, so 200 Hz and the lower 1 kHz setting never ran. At
+       ff_hot, 200 Hz the tones came out 4.5 to 8.9 dB off against 3 dB.
+     - Fails a row
+     - The locked function rows run at both ends of both ranges. f0 at ff_hot, 200 Hz is now
+       1.01 to 1.11 of the law (``f0_law`` at ff_hot, schematic).
+     - Rows function_typical and function_corners at all four settings.
+   * - A2
+     - The settle check compared the last period with itself, so it could never fire.
+     - Measurement wrong
+     - A record counts as settled only where two whole periods before the window lie within
+       the tolerance.
+     - tests/test_post.py: a record still moving, with the decks' own window, must fail;
+       ``thd`` and ``function`` print settle_ms.
+   * - A3
+     - The follower's drive node sat at 81 to 94 mV at ss_cold, 5 kHz, its sink at 41 to 52 mV
+       of V_DS, and its loop gain fell to 1.39.
+     - Margin
+     - Input device in its own n-well on iin, six-rung bias stacks. The drive node sits at
+       235 mV at ss_cold with 22 nA, and the loop gain is 2.53 to 2.65 at ss_cold and ff_hot
+       (``stability``, both corners, all four settings).
+     - ``vds_margin`` covers the follower and the output rung of every stack; ``stability``
+       prints loop_gain_follower.
+   * - A4
+     - vref's replica used a single N4 device where the core has a stack, and vds_margin
+       sampled two instants at the law's f0.
+     - Measurement wrong
+     - vref's replica is built from the core's P3 fingers and N4 unit. vds_margin drives at the
+       f0 that it measures and takes the minimum over 48 instants of a period, over the cores,
+       the follower and the bank.
+     - Row vds_margin at every corner: +4.2 mV (ss_cold), +21.7 mV (tt), -64.2 mV (ff_hot, the
+       bank's top rungs, listed in signoff/pending).
+   * - A5
+     - Power-up was shown at tt only.
+     - Start-up not shown
+     - powerup runs at every corner, the bottom of both ranges, Q of 1 and 1.33, Z2+ gain of
+       0.97 and 1.03.
+     - Rows powerup_c1 and powerup_vrefx at every corner.
+
+Changes to the plan made in design
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Loop currents down to 0.66 nA at the bottom of the lower range: at ff_hot every NMOS
+       diode there runs in triode, and f0_law came to 1.97 at 200 Hz.
+     - Fails f0_law at ff_hot
+     - The bank feeds the upper range's currents in both ranges, and each core divides every
+       coefficient-setting output by five (two of ten PMOS fingers, five equal NMOS units in
+       series). The loop current never falls below 3.3 nA.
+     - Rows f0_law and f0_vs_q at every corner; ``devices`` prints fifth_ratio.
+   * - C2
+     - M3's drain on g1 made its V_DS move with x, and its triode slope put Rx at 0.38 of the
+       law at ff_hot.
+     - Fails f0_law at ff_hot
+     - M1's drain is regulated to a replica of the P3 level by followers, a PMOS pair and an
+       NMOS mirror, so M1 and M3 share V_DS with no cascode.
+     - ``ccccta_block`` (core_rx, core_gm); the regulator loop of each core is in ``stability``
+       through a Tian probe between the core's d1 and sense pins.
+   * - C3
+     - NMOS copies of a diode at a few nA run 40 to 90% high at ff_hot.
+     - Fails f0_law
+     - Self-cascoded NMOS units (2.4u/30u over 0.3u/60u) for the loop bias, two-rung units for
+       the X mirrors and the OTA sinks.
+     - ``devices`` prints unit_diode_mv and unit_copy_pct; ``ccccta_block`` at every corner.
+

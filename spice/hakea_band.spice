@@ -17,11 +17,13 @@ itian2 vss sense2 dc 0 ac 0
 * N-WELL JUNCTIONS OF THE LOOP PMOS
 * M2 and M4 of each core sit in wells on y and x. The extracted core has no well diode, so the
 * junctions are placed here, as the kit's deep n-well diode (the nearest model of an n-well to
-* substrate junction) sized by each drawn well.
-xjy1 vrefx vss ddnwpsub w=14u l=5u
-xjx1 x1 vss ddnwpsub w=14u l=5u
-xjy2 c1 vss ddnwpsub w=14u l=5u
-xjx2 vrefx vss ddnwpsub w=14u l=5u
+* substrate junction) at the drawn wells: two of 9.36u by 8.06u on y, one on x.
+xjy1a vrefx vss ddnwpsub w=9.36u l=8.06u
+xjy1b vrefx vss ddnwpsub w=9.36u l=8.06u
+xjx1 x1 vss ddnwpsub w=9.36u l=8.06u
+xjy2a c1 vss ddnwpsub w=9.36u l=8.06u
+xjy2b c1 vss ddnwpsub w=9.36u l=8.06u
+xjx2 vrefx vss ddnwpsub w=9.36u l=8.06u
 
 * BIAS
 xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss biasbank
