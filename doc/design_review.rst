@@ -262,3 +262,61 @@ Changes to the plan made in design
        the X mirrors and the OTA sinks.
      - ``devices`` prints unit_diode_mv and unit_copy_pct; ``ccccta_block`` at every corner.
 
+
+Review of the changed plan
+--------------------------
+
+Changes C1 to C3, with vref from the window replica and the follower's own n-well, went to a
+reviewer who had no part in them and who got the requirements, the first plan and a summary of
+the changes with their figures. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - In the lower range the DC offset on c1 (follower bias and its cancellation, Z1+ and the
+       Y2 current, all at upper-range size) is absorbed by OTA2, whose full scale is divided by
+       five. At a 3 sigma offset of 0.1 of the upper-range I_B, the reviewer's model of the
+       doublet gives THD of -25 dBc, and about a third of samples would miss -40 dBc.
+     - Margin (yield)
+     - Not built. Dividing Z1+ and keeping OTA2 undivided, or dividing Z2- by 25, would remove
+       it. The thd row runs without mismatch.
+     - Listed in signoff/pending (thd_lower_offset): a lower-range THD run with a 3 sigma c1
+       offset is not made yet.
+   * - E2
+     - The self-cascoded I_x sink under M2 at 148 mV of V_DS (ss_cold) has 16.5 nS of output
+       conductance, which c1 would see through M2, lowering Q by up to a third in the lower range.
+     - Margin
+     - Not seen in the channel: Q at code 0 stays at 4.01 to 4.61 and at code 1 at 2.01 to 2.13
+       at ss_cold, both ranges (``f0_vs_q``, schematic), because the sink's V_DS is 130 mV
+       and more at the operating point and the worst instant lasts a small part of the period.
+     - Rows f0_vs_q and q_code0 to q_code3 at every corner.
+   * - E3
+     - If O1+ and O2+ were left undivided, the band-pass output would be five times high in the
+       lower range.
+     - Fails function
+     - All four OTA outputs of each core take the two-of-ten PMOS fingers and the five-unit
+       NMOS string.
+     - Rows function_typical and function_corners at both ends of the lower range.
+   * - E4
+     - The THD input of 20% of the OTA tail is ambiguous when the physical tail is five times
+       the law current.
+     - Measurement wrong
+     - The input peak is 0.2 of the law's I_B (the divided output's full scale) in both ranges,
+       as the thd deck states.
+     - Row thd at both ends of both ranges.
+   * - E5
+     - The regulator loop had 2.8 degrees to spare against its 45 and no wire load on d1 and g1.
+       On the drawn core (extracted) the regulator's phase margin fell to 9 degrees at ss_cold,
+       1 kHz and 15 degrees at ff_hot, 5 kHz, because the routing puts 130 to 195 fF on d1, g1,
+       ma, ta and r1.
+     - Fails stability
+     - The pole-splitting capacitor grew from 5u to 17u square (0.43 pF) and the regulator's
+       tail fell from I_x/2 to I_x/4.
+     - Row stability on the extracted core at every corner (doc/notes/regulator-extracted.md).

@@ -21,7 +21,7 @@ xbx4 fd1 ix vss vss sg13_lv_nmos w=0.3u l=30u           ; follower bias, value n
 xbx5 fr1 ix vss vss sg13_lv_nmos w=0.3u l=30u
 xpx px px vdd vdd sg13_lv_pmos w=2u l=4u
 xpx1 d1 px vdd vdd sg13_lv_pmos w=2u l=4u               ; I_x into M1
-xpx2 ta px vdd vdd sg13_lv_pmos w=1u l=4u               ; I_x/2, tail of the regulator
+xpx2 ta px vdd vdd sg13_lv_pmos w=0.5u l=4u             ; I_x/4, tail of the regulator
 
 * TRANSLINEAR LOOP
 * NMOS in isolated p-wells with bulk on source, PMOS bulk on source, so both halves follow
@@ -52,7 +52,7 @@ xalu ma ma alm vss sg13_lv_nmos w=0.3u l=60u
 xall alm ma vss vss sg13_lv_nmos w=0.3u l=60u
 xal1u g1 ma al1m vss sg13_lv_nmos w=0.3u l=60u
 xal1l al1m ma vss vss sg13_lv_nmos w=0.3u l=60u
-xcc g1 d1 cap_cmim w=5u l=5u
+xcc g1 d1 cap_cmim w=17u l=17u                         ; 0.43 pF, set against the drawn d1 and g1 loads
 
 * X CURRENT MIRRORS
 * PMOS copies need no cascode: their drain dependence is under 1% over 0.5 V. PMOS fingers are
