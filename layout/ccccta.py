@@ -439,6 +439,9 @@ def build():
 # by a Metal4 riser right of the rows. Risers share a column, and nets share a track, wherever
 # their spans do not meet.
 
+QUIET = ("in",)              # nets kept one empty track away from every other
+
+
 def plan_tracks(drawing, channels, right_edge):
     spans = {}              # (channel, net) -> [left, right]
     for pin_x, pin_y, net, channel, down in drawing.pins:
@@ -482,7 +485,14 @@ def plan_tracks(drawing, channels, right_edge):
                 ends.append(None)
             ends[index] = max(right, left + 0.6)
             assignment[(channel, net)] = index
-        counts.append(len(ends))
+        count = len(ends)
+        for net in QUIET:
+            # vref takes a track of its own on the far side of an empty one, because 27 fF from
+            # the OTA's other input onto this high-impedance node raised Q at code 0 from 4.8 to 5.8
+            if (channel, net) in assignment:
+                assignment[(channel, net)] = count + 1
+                count += 2
+        counts.append(count)
     return dict(risers=risers, assignment=assignment, counts=counts)
 
 

@@ -28,6 +28,12 @@ xjx2 vrefx vss ddnwpsub w=9.36u l=8.06u
 * BIAS
 xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss biasbank
 
+* PHASE LEAD OF THE SECOND INTEGRATOR
+* The drawn cores lag by a phase that grows with f0, so Q at code 0 came to 6.0 at 5 kHz, ff_hot,
+* against 3.7 at 200 Hz. A resistor in series with C2 leads by 2 pi f R C (0.05 rad at 5 kHz),
+* which takes Q at code 0 to 3.7 to 4.9 at ff_hot over the four settings (f0_vs_q, extracted).
+xr2 c2 c2b vss rhigh w=0.5u l=29.5u
+
 * INTEGRATING CAPACITORS
 * 16 units of 28.8 um square, 1.249 pF each (1.5 fF/um2 plus 40 aF/um of edge)
 xc1u1 c1 vss cap_cmim w=28.8u l=28.8u
@@ -46,22 +52,22 @@ xc1u13 c1 vss cap_cmim w=28.8u l=28.8u
 xc1u14 c1 vss cap_cmim w=28.8u l=28.8u
 xc1u15 c1 vss cap_cmim w=28.8u l=28.8u
 xc1u16 c1 vss cap_cmim w=28.8u l=28.8u
-xc2u1 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u2 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u3 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u4 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u5 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u6 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u7 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u8 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u9 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u10 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u11 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u12 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u13 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u14 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u15 c2 vss cap_cmim w=28.8u l=28.8u
-xc2u16 c2 vss cap_cmim w=28.8u l=28.8u
+xc2u1 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u2 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u3 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u4 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u5 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u6 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u7 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u8 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u9 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u10 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u11 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u12 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u13 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u14 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u15 c2b vss cap_cmim w=28.8u l=28.8u
+xc2u16 c2b vss cap_cmim w=28.8u l=28.8u
 
 * WIRE LOADS
 * Capacitor plates and the routes between the two cores
