@@ -2,7 +2,7 @@ CONFIG := signoff/hakea_band.toml
 SIM := signoff sim $(CONFIG)
 NTYP_LOG := build/signoff/hakea_band.sim.n_typ/spec/n_typ/tt/run.log
 
-.PHONY: typical test build n_typ signoff clean
+.PHONY: typical test build n_typ signoff crossings clean
 
 # Channel at the typical corner, both ranges
 typical: build
@@ -27,6 +27,18 @@ n_typ: build/n_typ.inc
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Block benches at the crossings, once, outside CI. A miss still writes the document.
+CROSSINGS := signoff sim benches/crossings.toml ccccta_block biasbank_range infol_dc f0_law --out build/crossings
+
+crossings:
+	mkdir -p build
+	$(CROSSINGS) > build/crossings.log 2>&1; \
+	status=$$?; \
+	echo "signoff sim exit status $$status" >> build/crossings.log; \
+	echo "run of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes') finished $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/crossings.log
+	python3 benches/write_crossings.py build/crossings build/crossings.log > build/crossings.md
+	cp build/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build

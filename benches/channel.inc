@@ -27,12 +27,15 @@ btemp temperature 0 v = temper
 rtemp temperature 0 1
 
 * SIGNAL SOURCE IMPEDANCE
-vsrc src 0 0.53
+* The source level and the load midpoint follow the supply while it ramps, as a next stage on the
+* same supply would. Held at 0.53 V and vdd/2 from vdd = 0, they drove the unpowered follower
+* and outputs, and the power-up operating point failed at ss, 0 C.
+bsrc src 0 v = 0.53*min(max(v(vdd)/{vdd},0),1)
 rsrc iin src 1g
 csrc iin src 1p
 
 * OUTPUT LOADS
-vmid mid 0 {vdd/2}
+bmid mid 0 v = v(vdd)/2
 vmbp ibp lbp 0
 rbp lbp mid 100k noisy={load_noisy}
 cbp lbp mid 1p

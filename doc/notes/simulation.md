@@ -6,5 +6,6 @@ These are traps of ngspice with the kit models, not design failures, but each co
 - A few mismatch samples of the lower range found no operating point: every gmin and source step failed and the transient fallback ended in NaN. A shunt of 1e13 Ohm on every node (rshunt, at most 0.1 pA a node) together with gmin of 1e-14 (a hundred times below the default) let them converge on the first core. On the core with regulated M1 drains, one of the 48 operating points of f0_vs_q (ss_cold, tt and ff_hot, four settings, four Q codes; tt, top=1, lower range, code 3) still failed with that shunt, and with or without the channel's .nodeset. With rshunt at 1e12 Ohm (1 pA at 1 V) all 48 converge, and so do they without .nodeset at gmin 1e-12; the sign-off configuration now sets rshunt=1e12 for every bench.
 - The lower range did not always converge without a starting guess. The channel bench sets c1 and c2 to 0.55 V by .nodeset.
 - Power-up with uic stopped at the first time point with "timestep too small" in the isolbox diodes. The benches instead ramp the supply over 1 ms from an all-off operating point, with imaster following the supply.
+- That all-off operating point still failed at ss, 0 C (200 Hz, Q = 1.33, zgain = 1.03: dynamic gmin, true gmin and source stepping failed, then "timestep too small"), because the signal source level (0.53 V) and the load midpoint (vdd/2) were fixed sources that stood at their final levels while the supply was at 0 V. Both now follow the supply as behavioural sources, which leaves them unchanged once the supply is up. In a standalone run of the failing deck the operating point then converged in dynamic gmin stepping.
 - A range edge written as a B-source expression gave the simulator no breakpoint, and the mode-change run stopped at the edge. The edge is a PWL source now.
 - The sign-off reads a row parameter in a .param expression only up to the first space, so expressions that use upper or top are written without spaces.
