@@ -83,6 +83,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 | `make typical` | the main job: the channel simulated at typical, both ranges (f0, function, THD, supply, DR) |
 | `make test` | the tests of the project's own measurement code |
 | `make signoff` | the whole sign-off run |
+| `make crossings` | the block benches once at the crossings of process, supply, temperature and passives (benches/crossings.toml), outside CI; writes doc/crossings.md |
 | `bash .ci/run` | what CI runs: install, build, tests, sign-off, and the pending list |
 
 `make n_typ` measures n_typ again and rewrites benches/n_typ.inc, which the sign-off compares with a fresh build.
