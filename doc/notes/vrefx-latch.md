@@ -24,11 +24,12 @@ The rows powerup_c1 and powerup_vrefx hold c1 against vrefx and vrefx against vr
 | tt | 1 kHz | 0.706 to 0.706 | 0.0061 to 0.0071 |
 | ff_hot | 200 Hz | 4.876 to 4.881 | 0.1188 to 0.1216 |
 | ff_hot | 1 kHz | 2.958 to 2.961 | 0.1185 to 0.1222 |
-SS_COLD_ROWS
+| ss_cold | 200 Hz | 0.738 to 0.739 | 0.0135 to 0.0147 |
+| ss_cold | 1 kHz | 0.384 to 0.384 | 0.0138 to 0.0145 |
 
 The limit of both rows is 10 mV. No case latched. The c1 offset does not depend on the Z2+ gain and is the static offset of the loop at that corner.
 
-At ss, 0 C the first runs of this bench failed in the operating point at vdd = 0, which the bench sources now avoid (see the simulation notes, on the all-off operating point).
+At ss_cold the two ranges ran as two commands (`--at upper=0` and `--at upper=1`). The four 200 Hz decks were written by signoff sim and finished outside it, because the 30-minute limit of a run stopped the first attempt on a shared CPU. Each needed about 16 to 20 minutes of one core, so the bench now allows 60 minutes. The first runs at ss, 0 C also failed in the operating point at vdd = 0, which the bench sources now avoid (see the simulation notes, on the all-off operating point).
 
 ## Sink against the X2 overload
 
