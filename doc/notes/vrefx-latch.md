@@ -42,5 +42,6 @@ With today's core the margin is larger than in the first revision. A scratch cop
 | tt | 200 Hz | 1.319 | 0.002 | 310 | 1.16 |
 | tt | 1 kHz | 0.705 | 0.002 | 310 | 1.03 |
 | ff_hot | 200 Hz | 4.867 | 0.049 | 590 | 1.00 |
+| ss_cold | 200 Hz | 0.738 | 0.007 | 139 | 1.51 |
 
-None of these cases latched. The ss_cold case was stopped before it finished, and the gain at which the 0.4 imaster sink latches with today's core was not searched.
+None of these cases latched. The 1 kHz cases at ss_cold and ff_hot and the Q = 1.33 cases were not run with this sink, and the gain at which the 0.4 imaster sink latches with today's core was not searched.
