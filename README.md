@@ -107,6 +107,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs the
 | `make layout` | the core's GDS (build/gds/ccccta.gds) and its extraction (build/pex/ccccta.spice) |
 | `make picture` | doc/ccccta.png from the core's GDS |
 | `make signoff` | the whole sign-off run |
+| `make crossings` | the block benches once at the crossings of process, supply, temperature and passives (benches/crossings.toml), outside CI; writes doc/crossings.md |
 | `bash .ci/run` | what CI runs: install, build, tests, sign-off, and the pending list |
 
 `make n_typ` measures n_typ again and rewrites benches/n_typ.inc, which the sign-off compares with a fresh build.
