@@ -24,7 +24,7 @@ vup upper 0 {upper*vdd}
 vq0 q0 0 0
 vq1 q1 0 0
 
-xdut im upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd 0 biasbank
+xdut im upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel va vdd 0 biasbank
 
 * LEAF LOADS
 * two w=0.5u l=8u units in parallel, diode-connected, behind a 0 V ammeter

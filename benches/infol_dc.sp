@@ -23,7 +23,7 @@ rsrc pin src 1g
 csrc pin src 1p
 vpin pin iin 0
 
-xdut iin out vref ib vdd 0 infol
+xdut iin out vref ib mid vdd 0 infol
 
 * LOAD
 vout out load 0

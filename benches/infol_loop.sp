@@ -20,7 +20,7 @@ isig src iin dc 0 ac 0
 rsrc iin src 1g
 csrc iin src 1p
 
-xdut iin out vref ib vdd 0 infol
+xdut iin out vref ib mid vdd 0 infol
 
 * LOAD
 * X terminal of the first CCCII at vrefx, n U_T/(2 I_x) with I_x = 0.75 ib and n U_T = 31.6 mV at 27 C

@@ -147,11 +147,12 @@ SWITCH_MARK = "xsw"         # instance prefix of steering switches and their dri
 OFF_SHARE = 1e-3            # below this share of the largest current a device is off (Z1- sits on vss)
 BLOCKS = ("xdut.xcc1", "xdut.xcc2", "xdut.xfol", "xdut.xbias")
 MIN_INSTANTS = 16
+VREF_NODE = "xdut.vref"
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
-def device_table(text):
-    """Device name, vds, vgs, vdss and ids from ngspice 'show n : vds vgs vdss ids' output."""
+def show_table(text, quantities):
+    """Device name and the named quantities from ngspice 'show n : ...' output."""
     devices = {}
     names = []
     for line in text.splitlines():
@@ -162,7 +163,7 @@ def device_table(text):
             names = fields[1:]
             for name in names:
                 devices[name] = {}
-        elif fields[0] in ("vds", "vgs", "vdss", "ids") and names:
+        elif fields[0] in quantities and names:
             if len(fields) != len(names) + 1:
                 raise MeasureError(f"show: {fields[0]} row does not match its devices")
             for name, value in zip(names, fields[1:]):
@@ -173,9 +174,14 @@ def device_table(text):
     if not devices:
         raise MeasureError("show: no device found")
     for name, values in devices.items():
-        if set(values) != {"vds", "vgs", "vdss", "ids"}:
-            raise MeasureError(f"show: {name} lacks one of vds, vgs, vdss, ids")
+        if set(values) != set(quantities):
+            raise MeasureError(f"show: {name} lacks one of {', '.join(quantities)}")
     return devices
+
+
+def device_table(text):
+    """Device name, vds, vgs, vdss and ids from ngspice 'show n : vds vgs vdss ids' output."""
+    return show_table(text, ("vds", "vgs", "vdss", "ids"))
 
 
 def snapshots(text):
@@ -290,6 +296,56 @@ def whole_period(times, period, start):
     gaps = np.diff(np.concatenate([times, [times[0] + period]]))
     if gaps.max() > 1.5 * period / len(times):
         raise MeasureError(f"show: a gap of {gaps.max() / period:.3g} period between instants")
+
+
+# GATE CURRENT
+
+GATE_QUANTITIES = ("ige", "igs", "igd", "igb", "ids")
+
+
+def gate_leak(devices, table, prefix="n.xdut."):
+    """Net tunnelling current drawn from each mirror's gate node over the node's bias current.
+
+    A mirror's gate node is the gate of a diode-connected device (drain on gate) that drives at
+    least one more gate, and its bias current is the channel current of its diodes. A gate on the
+    node draws ige, while a device with its drain, source or bulk on the node returns igd, igs or
+    igb to it, which is how a copy with its drain far above the node feeds the node. Returns
+    {node: (ratio, net current, bias current)}.
+    """
+    named = {}
+    for short, values in table.items():
+        if short.startswith(prefix):
+            named[full_name(short, devices)] = values
+    inside = {name for name in devices if name.startswith(prefix)}
+    if not inside:
+        raise MeasureError(f"listing: no device under {prefix}")
+    missing = inside - set(named)
+    if missing:
+        raise MeasureError(f"show: {len(missing)} devices of the listing lack values, such as {sorted(missing)[0]}")
+    net = {}
+    gates = {}
+    bias = {}
+    for name in inside:
+        device = devices[name]
+        values = named[name]
+        node = device["gate"]
+        gates[node] = gates.get(node, 0) + 1
+        if device["drain"] == node:
+            bias[node] = bias.get(node, 0.0) + abs(values["ids"])
+        for terminal, current, sign in (("gate", "ige", 1), ("drain", "igd", -1),
+                                        ("source", "igs", -1), ("bulk", "igb", -1)):
+            where = device[terminal]
+            net[where] = net.get(where, 0.0) + sign * values[current]
+    ratios = {}
+    for node, current in bias.items():
+        if gates[node] < 2:
+            continue
+        if current <= 0:
+            raise MeasureError(f"gate: the diodes on {node} carry no current")
+        ratios[node] = (abs(net[node]) / current, net[node], current)
+    if not ratios:
+        raise MeasureError("gate: no mirror gate node found")
+    return ratios
 
 
 # FUNCTION
@@ -408,6 +464,19 @@ def run(bench, folder):
         excursion, settle = resettle(record[:, 0], record[:, 1], period, change)
         out.append(f"c1_excursion_mv = {1e3 * excursion:.5g}")
         out.append(f"resettle_ms = {1e3 * settle:.5g}")
+    elif bench == "gate_leak":
+        devices = connections(read_text(os.path.join(folder, "listing.txt")))
+        table = show_table(read_text(os.path.join(folder, "gate.txt")), GATE_QUANTITIES)
+        ratios = gate_leak(devices, table)
+        if VREF_NODE not in ratios:
+            raise MeasureError(f"gate: {VREF_NODE} is not among the mirror gate nodes")
+        worst = max(ratios, key=lambda node: ratios[node][0])
+        for node in sorted(ratios, key=lambda node: -ratios[node][0])[:5]:
+            ratio, current, bias = ratios[node]
+            print(f"{node}: {1e12 * current:.4g} pA of net gate current on {1e9 * bias:.4g} nA, "
+                  f"{100 * ratio:.3g}%", file=sys.stderr)
+        out.append(f"vref_leak_pct = {100 * ratios[VREF_NODE][0]:.5g}")
+        out.append(f"gate_leak_pct = {100 * ratios[worst][0]:.5g}")
     elif bench == "stability":
         margins = []
         for probe in LOOP_PROBES:

@@ -10,8 +10,11 @@ vdd vdd 0 {vdd}
 isig src iin dc 0 ac 1
 
 .control
-save vmbp#branch
+save vmbp#branch xdut.c1
 op
+* c1 level at the operating point, to catch a sample that rests on a wrong state
+let c1_v = v(xdut.c1)
+echo "c1_v = $&c1_v"
 let fstart = ftarget_v/8
 let fstop = ftarget_v*8
 ac dec 400 $&fstart $&fstop

@@ -24,7 +24,7 @@ vup upper 0 {upper*vdd}
 vq0 q0 0 0
 vq1 q1 0 0
 
-xdut im upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd 0 biasbank
+xdut im upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel va vdd 0 biasbank
 
 * LEAF LOADS
 xlit2 it2 it2 0 0 sg13_lv_nmos w=1u l=8u ng=2

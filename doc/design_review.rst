@@ -153,9 +153,10 @@ Found in design
        operating point or one with c1 at -0.92 V.
      - Fails q_mismatch
      - Change taken back. The PMOS loop devices have their bulk on source, and their n-well
-       diodes to the substrate are not in the schematic (the kit's diode library models a deep
-       n-well, not a plain one), so nothing clamps c1 below vss there.
-     - ``q_mismatch``; the missing well diodes stand in signoff/pending.
+       diodes to the substrate were not in the schematic, so nothing clamped c1 below vss there.
+       Every PMOS well off the supply now has its junction (the kit's ddnwpsub, the nearest
+       model of an n-well to substrate junction, sized by the well).
+     - ``q_mismatch`` prints c1_v, the c1 level at the operating point of each sample.
    * - D3
      - vref is the midpoint of a replica stack across the supply, not a branch biased from
        imaster, so its current runs from 0.2 nA (ss_cold) to 40 nA (ff_hot).
@@ -163,7 +164,8 @@ Found in design
      - Kept, because only a stack across the supply follows the window as vdd moves. vref
        carries gate current only. At ss_cold the node is estimated (not measured) at about
        150 MOhm, so 10 pA of gate tunnelling would move it by about 1.5 mV.
-     - ``biasbank_range`` prints vref with both window edges at each corner.
+     - ``biasbank_range`` prints vref with both window edges at each corner; ``gate_leak``
+       prints vref_leak_pct, the net gate current on vref over its branch current.
    * - D4
      - The follower reaches a loop gain of 2.1 to 2.4 with a PMOS input device, not 3 with an
        NMOS one: an NMOS input lost its diodes to triode at ff_hot, and a gain of 3 put the
@@ -172,6 +174,14 @@ Found in design
      - Kept. The input resistance at the lowest bias is 8.3 to 9.5 MOhm against the 1 GOhm
        source (``infol_dc`` at the three corners, run with ``signoff sim``).
      - Row stability; ``infol_dc`` and ``infol_loop`` at the block level.
+
+   * - D5
+     - Gate tunnelling on the OTA tail node of each core takes 6.5% of the tail current at
+       ff_hot and 1.9% at tt, because the tail units are 30 to 60 um long and the share grows
+       with the square of the channel length.
+     - Fails the project's row gate_leak at ff_hot and tt
+     - Open: shorter tail units at the same W/L, or a gate buffer on it.
+     - Row gate_leak.
 
 Deviations D3 and D4 change the plan and have not yet had the independent review that the
 plan had.

@@ -1,4 +1,4 @@
-.subckt biasbank imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss
+.subckt biasbank imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel va vdd vss
 
 * MASTER MIRROR
 * A finger is a string of eight w=0.5u l=10u rungs at imaster/20. At 35 nA, ff, 70 C a
@@ -26,25 +26,29 @@ xs6 s5 nb s6 vss sg13_lv_nmos w=3u l=10u ng=6
 xs7 s6 nb s7 vss sg13_lv_nmos w=3u l=10u ng=6
 xs8 s7 nb vss vss sg13_lv_nmos w=3u l=10u ng=6
 
+* The tops of the bank feed and the Q groups set the ratio of it1 to it2 and so Q, and their
+* fingers are 0.88u/40u, 3.5 times the area of the 1u/20u first cut. At 40u the tops took 2.7%
+* more of their stack's current at the same W/L, and the narrower finger takes that back.
+
 * bank feed, imaster/10
-xtb tb nb s1 vss sg13_lv_nmos w=2u l=20u ng=2
+xtb tb nb s1 vss sg13_lv_nmos w=3.52u l=40u ng=4
 xcb2 cb imaster tb vss sg13_lv_nmos w=2u l=20u ng=2
 xcb1 pb imaster cb vss sg13_lv_nmos w=2u l=20u ng=2
 
 * Q base group, imaster/20
-xtq tq nb s1 vss sg13_lv_nmos w=1u l=20u
+xtq tq nb s1 vss sg13_lv_nmos w=1.76u l=40u ng=2
 xcq2 cq imaster tq vss sg13_lv_nmos w=1u l=20u
 xcq1 pq imaster cq vss sg13_lv_nmos w=1u l=20u
 
 * Q group of q0, imaster/20
-xt0 t0 nb s1 vss sg13_lv_nmos w=1u l=20u
+xt0 t0 nb s1 vss sg13_lv_nmos w=1.76u l=40u ng=2
 xc02 c0 imaster t0 vss sg13_lv_nmos w=1u l=20u
 xc01 g0 imaster c0 vss sg13_lv_nmos w=1u l=20u
 xsw0a pq q0i g0 vss sg13_lv_nmos w=0.15u l=0.3u
 xsw0b vdd q0b g0 vss sg13_lv_nmos w=0.15u l=0.3u
 
 * Q group of q1, imaster/10
-xt1 t1 nb s1 vss sg13_lv_nmos w=2u l=20u ng=2
+xt1 t1 nb s1 vss sg13_lv_nmos w=3.52u l=40u ng=4
 xc12 c1 imaster t1 vss sg13_lv_nmos w=2u l=20u ng=2
 xc11 g1 imaster c1 vss sg13_lv_nmos w=2u l=20u ng=2
 xsw1a pq q1i g1 vss sg13_lv_nmos w=0.15u l=0.3u
@@ -82,13 +86,14 @@ xaf2 af2 pb af1 vdd sg13_lv_pmos w=3u l=10u ng=20
 xaf3 ifb pb af2 vdd sg13_lv_pmos w=3u l=10u ng=20
 
 * BANK FOR IT1
-* N groups of imaster/20 into eight fingers, it1 on 15 fingers, so it1 = 3 N u
-xpq1 pq1 pq vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xpq3 pq pq pq2 vdd sg13_lv_pmos w=1.2u l=10u ng=8
-xat1 at1 pq vdd vdd sg13_lv_pmos w=2.25u l=10u ng=15
-xat2 at2 pq at1 vdd sg13_lv_pmos w=2.25u l=10u ng=15
-xat3 it1 pq at2 vdd sg13_lv_pmos w=2.25u l=10u ng=15
+* N groups of imaster/20 into 16 fingers, it1 on 30 fingers, so it1 = 3 N u. Twice the fingers
+* of the other outputs, since it1 weighs fully in Q.
+xpq1 pq1 pq vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xpq3 pq pq pq2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
+xat1 at1 pq vdd vdd sg13_lv_pmos w=4.5u l=10u ng=30
+xat2 at2 pq at1 vdd sg13_lv_pmos w=4.5u l=10u ng=30
+xat3 it1 pq at2 vdd sg13_lv_pmos w=4.5u l=10u ng=30
 
 * VREF
 * Replicas of P3 and N4 carry one current and two PMOS diodes, each with bulk on source, split
@@ -98,7 +103,7 @@ xat3 it1 pq at2 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 * current is set by the supply, not by imaster, because only a diode stack across the supply
 * follows the window as vdd moves.
 xvp va va vdd vdd sg13_lv_pmos w=4u l=2u ng=5 ; same fingers as P3
-xve1 vref vref va va sg13_lv_pmos w=0.15u l=10u
+xve1 vref vref va va sg13_lv_pmos w=0.15u l=10u             ; n-well on va, a pin for its junction
 xve2 vb vb vref vref sg13_lv_pmos w=0.15u l=90u
 xvn vb vb vss vss sg13_lv_nmos w=0.6u l=60u ng=2
 

@@ -1,7 +1,7 @@
 .subckt hakea_band iin ibp ilp imaster upper q0 q1 vdd vss
 
 * INPUT FOLLOWER
-xfol iin x1 vref ifb vdd vss infol
+xfol iin x1 vref ifb fol_mid vdd vss infol
 
 * BIQUAD
 * Y1 sits on vrefx, because Y1 draws the mismatch of its two loop-bias copies and vref carries gate current only
@@ -23,8 +23,18 @@ xjx1 x1 vss ddnwpsub w=14u l=5u
 xjy2 c1 vss ddnwpsub w=14u l=5u
 xjx2 vrefx vss ddnwpsub w=14u l=5u
 
+* N-WELL JUNCTIONS OF THE BANK AND THE FOLLOWER
+* The vref stack's PMOS sit in wells on bank_va (xve1) and vref (xve2), the follower's xl2 and xm1
+* in wells on fol_mid and iin. Each well is the device's active area plus the kit's NW.c
+* enclosure of 0.31u on every side, fingers in one row and no tap. They are placed here and
+* not in their cells, because the sign-off refuses ddnwpsub inside a cell.
+xjva bank_va vss ddnwpsub w=0.77u l=11.3u
+xjvref vref vss ddnwpsub w=0.77u l=91.3u
+xjmid fol_mid vss ddnwpsub w=1.22u l=2.88u
+xjiin iin vss ddnwpsub w=1.22u l=40.12u
+
 * BIAS
-xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel vdd vss biasbank
+xbias imaster upper q0 q1 ix1 ix2 it1 it2 ifb vref vrefx upper_sel lower_sel bank_va vdd vss biasbank
 
 * INTEGRATING CAPACITORS
 * 16 units of 28.8 um square, 1.249 pF each (1.5 fF/um2 plus 40 aF/um of edge)

@@ -1,4 +1,4 @@
-.subckt infol iin out vref ib vdd vss
+.subckt infol iin out vref ib mid vdd vss
 
 * BIAS DIODE
 * Every NMOS copy of ib is a stack of six w=0.3u l=10u rungs, like the diode. At 4.4 nA, ff 70 C
@@ -74,7 +74,7 @@ itian vss sense dc 0 ac 0
 xma drive sense tail vdd sg13_lv_pmos w=1u l=0.5u ng=2        ; 2 units of w=0.5u l=0.5u
 xmb vss vref tail vdd sg13_lv_pmos w=1u l=0.5u ng=2
 xl1 mid mid tail vdd sg13_lv_pmos w=7u l=0.5u ng=14           ; 14 units
-xl2 drive drive mid mid sg13_lv_pmos w=1.2u l=0.6u ng=2       ; 2 units of xm1, own n-well on mid
+xl2 drive drive mid mid sg13_lv_pmos w=1.2u l=0.6u ng=2       ; 2 units of xm1, own n-well on mid (a pin)
 
 * INPUT DEVICE
 * The n-well sits on iin. Without the body effect V_SG falls by about 0.1 V at ss 0 C, and the

@@ -439,3 +439,107 @@ def test_vds_margin_from_the_deck_files(tmp_path, capsys):
     (tmp_path / "listing.txt").unlink()
     with pytest.raises(post.MeasureError):
         post.run("vds_margin", str(tmp_path))
+
+
+# GATE CURRENT
+
+# name, drain, gate, source, polarity, gate current to source and to drain, drain current
+GATES = [
+    ("xdut.xbias.xdio", "xdut.xbias.nb", "xdut.xbias.nb", "xdut.xbias.m1", "n", 5e-12, 5e-12, 10e-9),
+    ("xdut.xbias.xlow", "xdut.xbias.m1", "xdut.xbias.nb", "0", "n", 15e-12, 15e-12, 10e-9),
+    ("xdut.xbias.xcopy", "xdut.it2", "xdut.xbias.nb", "0", "n", 10e-12, 10e-12, 12e-9),
+    ("xdut.xbias.xve1", "xdut.vref", "xdut.vref", "xdut.xbias.va", "p", -1e-12, -1e-12, -4e-9),
+    ("xdut.xbias.xve2", "xdut.xbias.vb", "xdut.xbias.vb", "xdut.vref", "p", -3e-12, -1e-12, -4e-9),
+    ("xdut.xfol.xca", "xdut.iin", "xdut.vref", "xdut.xfol.ca", "p", -2e-12, -2e-12, -5e-9),
+    ("xdut.xcc1.xma2", "xdut.xcc1.b", "xdut.vref", "xdut.xcc1.sa", "n", 2e-12, 2e-12, 1e-9),
+    ("xdut.xcc1.xntu", "xdut.it1", "xdut.it1", "0", "n", 5e-12, 5e-12, 2e-9),
+    ("xdut.xcc1.xnop", "xdut.xcc1.op", "xdut.it1", "0", "n", 30e-12, 10e-12, 2e-9),
+    # a copy whose drain sits far above the node feeds the node
+    ("xdut.xcc1.xnopf", "xdut.xcc1.snop", "xdut.it1", "xdut.xcc1.nf", "n", 1e-12, -20e-12, 0.0),
+    # a diode that drives no other gate is no mirror
+    ("xdut.xfol.xl1", "xdut.xfol.mid", "xdut.xfol.mid", "xdut.xfol.tail", "p", -25e-12, -25e-12, -1e-9),
+    ("xbuf.xn0", "xbuf.y", "xbuf.y", "0", "n", 1e-9, 1e-9, 1e-10),
+    ("xbuf.xn1", "xbuf.z", "xbuf.y", "0", "n", 1e-9, 1e-9, 1e-10),
+]
+
+
+def gate_show(rows):
+    """ngspice 'show n : ige igs igd igb ids' output, three devices a block and names cut to 21 characters."""
+    text = []
+    for start in range(0, len(rows), 3):
+        block = rows[start:start + 3]
+        text.append(" PSP103VA: A simulator independent device loaded with OSDI")
+        text.append("     device " + " ".join(f"n.{row[0]}.nsg13_lv_{row[4]}mos"[:21] for row in block))
+        text.append("      model " + " ".join(f"{row[0]}:sg13g2"[:21] for row in block))
+        for key, values in (("ige", [row[5] + row[6] for row in block]), ("igs", [row[5] for row in block]),
+                            ("igd", [row[6] for row in block]), ("igb", [0.0 for row in block]),
+                            ("ids", [row[7] for row in block])):
+            text.append(f"        {key} " + " ".join(f"{value:g}" for value in values))
+        text.append("")
+    return "\n".join(text) + "\n"
+
+
+def gate_ratios(rows):
+    return post.gate_leak(post.connections(listing(rows)), post.show_table(gate_show(rows), post.GATE_QUANTITIES))
+
+
+def gate_files(folder, rows):
+    (folder / "listing.txt").write_text(listing(rows))
+    (folder / "gate.txt").write_text(gate_show(rows))
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in post.run("gate_leak", str(folder)))}
+
+
+def with_gate(rows, name, factor):
+    return [row[:5] + (factor * row[5], factor * row[6], row[7]) if row[0] == name else row for row in rows]
+
+
+def test_gate_leak_known_answer(tmp_path):
+    ratios = gate_ratios(GATES)
+    assert set(ratios) == {"xdut.xbias.nb", "xdut.vref", "xdut.it1"}
+    # nb: 60 pA into the gates, less the 5 pA that the diode's own drain takes back
+    assert ratios["xdut.xbias.nb"] == pytest.approx((0.0055, 55e-12, 10e-9))
+    # vref: -6 pA into the PMOS gates and 4 pA into the NMOS gate, 1 pA back through the diode's
+    # drain and 3 pA in from xve2, whose source sits on vref
+    assert ratios["xdut.vref"] == pytest.approx((0.0005, 2e-12, 4e-9))
+    # it1: 31 pA into the gates, 5 pA back through the diode's drain
+    assert ratios["xdut.it1"] == pytest.approx((0.013, 26e-12, 2e-9))
+    figures = gate_files(tmp_path, GATES)
+    assert figures == pytest.approx({"vref_leak_pct": 0.05, "gate_leak_pct": 1.3})
+
+
+def test_gate_leak_counts_the_current_that_a_copy_feeds_back():
+    feeding = [row for row in GATES if row[0] != "xdut.xcc1.xnopf"]
+    assert gate_ratios(feeding)["xdut.it1"][0] == pytest.approx(45e-12 / 2e-9)
+
+
+def test_gate_leak_catches_a_factor_of_two(tmp_path):
+    assert gate_files(tmp_path, with_gate(GATES, "xdut.xcc1.xnop", 2))["gate_leak_pct"] == pytest.approx(3.3)
+    assert gate_files(tmp_path, with_gate(GATES, "xdut.xcc1.xma2", 2))["vref_leak_pct"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_leak_takes_the_worst_node_in_both_orders(tmp_path, order):
+    assert gate_files(tmp_path, GATES[::order])["gate_leak_pct"] == pytest.approx(1.3)
+    worse = with_gate(GATES, "xdut.xbias.xlow", 10)   # nb: 325 pA on 10 nA
+    assert gate_files(tmp_path, worse[::order])["gate_leak_pct"] == pytest.approx(3.25)
+
+
+def test_gate_leak_refuses_missing_or_garbled_input(tmp_path):
+    gate_files(tmp_path, GATES)
+    (tmp_path / "gate.txt").write_text(gate_show(GATES).replace("igd", "idd"))
+    with pytest.raises(post.MeasureError):
+        post.run("gate_leak", str(tmp_path))
+    (tmp_path / "gate.txt").write_text(gate_show(GATES).replace("1e-08", "nan?"))
+    with pytest.raises(post.MeasureError):
+        post.run("gate_leak", str(tmp_path))
+    (tmp_path / "gate.txt").write_text(gate_show(GATES[:-3]))   # xl1 and the buffer lack values
+    with pytest.raises(post.MeasureError, match="lack values"):
+        post.run("gate_leak", str(tmp_path))
+    with pytest.raises(post.MeasureError, match="vref"):
+        gate_files(tmp_path, [row for row in GATES if row[2] != "xdut.vref"])
+    with pytest.raises(post.MeasureError, match="no current"):
+        gate_files(tmp_path, [row[:7] + (0.0,) if row[0] == "xdut.xcc1.xntu" else row for row in GATES])
+    (tmp_path / "gate.txt").unlink()
+    with pytest.raises(post.MeasureError):
+        post.run("gate_leak", str(tmp_path))
