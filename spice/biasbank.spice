@@ -86,14 +86,13 @@ xaf2 af2 pb af1 vdd sg13_lv_pmos w=3u l=10u ng=20
 xaf3 ifb pb af2 vdd sg13_lv_pmos w=3u l=10u ng=20
 
 * BANK FOR IT1
-* N groups of imaster/20 into 16 fingers, it1 on 30 fingers, so it1 = 3 N u. Twice the fingers
-* of the other outputs, since it1 weighs fully in Q.
-xpq1 pq1 pq vdd vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xpq3 pq pq pq2 vdd sg13_lv_pmos w=2.4u l=10u ng=16
-xat1 at1 pq vdd vdd sg13_lv_pmos w=4.5u l=10u ng=30
-xat2 at2 pq at1 vdd sg13_lv_pmos w=4.5u l=10u ng=30
-xat3 it1 pq at2 vdd sg13_lv_pmos w=4.5u l=10u ng=30
+* N groups of imaster/20 into eight fingers, it1 on 15 fingers, so it1 = 3 N u
+xpq1 pq1 pq vdd vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xpq2 pq2 pq pq1 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xpq3 pq pq pq2 vdd sg13_lv_pmos w=1.2u l=10u ng=8
+xat1 at1 pq vdd vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xat2 at2 pq at1 vdd sg13_lv_pmos w=2.25u l=10u ng=15
+xat3 it1 pq at2 vdd sg13_lv_pmos w=2.25u l=10u ng=15
 
 * VREF
 * Replicas of P3 and N4 carry one current and two PMOS diodes, each with bulk on source, split

@@ -8,3 +8,5 @@ These are traps of ngspice with the kit models, not design failures, but each co
 - Power-up with uic stopped at the first time point with "timestep too small" in the isolbox diodes. The benches instead ramp the supply over 1 ms from an all-off operating point, with imaster following the supply.
 - A range edge written as a B-source expression gave the simulator no breakpoint, and the mode-change run stopped at the edge. The edge is a PWL source now.
 - The sign-off reads a row parameter in a .param expression only up to the first space, so expressions that use upper or top are written without spaces.
+- In the upper range a few mismatch samples of q_mismatch at tt find no operating point again with rshunt at 1e12 (2 of 50 at 1 kHz), on the schematic both before and after the bank's sinks were resized. In a standalone run of one of them, rshunt at 1e11 finds the point and the .nodeset on the d1 nodes makes no difference. The shunt was left at 1e12 for every bench.
+- Doubling the fingers of the bank's pq mirror stopped the operating point of the channel at ff_hot, bottom of the upper range, Q code 0, from converging (gate_leak and f0_vs_q), so that change was taken back (see the note "Q spread over mismatch").
