@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
-"""Copy the project with device mismatch left on in one group of devices only.
-
-usage: mismatch_groups.py DEST GROUP [PATTERN]
-
-GROUP is ota1, cccii1, ota2, cccii2, bank, follower, none or all. PATTERN, a regular expression
-on the instance name, narrows the group further. The copy holds the two cores as cells of their
-own (ccccta_1, ccccta_2), so that each core can keep its mismatch alone, and every MOS device
-outside the group gets mm_ok=0. Run q_mismatch in DEST with signoff sim.
-"""
 import re
 import shutil
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+USAGE = """usage: mismatch_groups.py DEST GROUP [PATTERN]
+
+Copies the project to DEST with mismatch left on in one group of MOS devices only. GROUP is
+ota1, cccii1, ota2, cccii2, bank, follower, none or all, and PATTERN, a regular expression on
+the instance name, narrows it. The cores become two cells (ccccta_1, ccccta_2), so that each
+keeps its mismatch alone, and every device outside the group gets mm_ok=0."""
 MOS_MODEL = re.compile(r"^sg13_lv_(n|p)mos$")
 OTA_DEVICES = re.compile(r"^x(ma|mb|pa|pb|nt|nop|non|swpa|swpb|swnop|swnon)")
 GROUPS = {                      # group: (cell, test on the instance name)
@@ -44,7 +41,7 @@ def mark(text, keep):
 
 def main(argv):
     if len(argv) not in (3, 4) or argv[2] not in GROUPS:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     dest = Path(argv[1])
     cell, test = GROUPS[argv[2]]

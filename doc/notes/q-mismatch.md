@@ -11,7 +11,7 @@ With Q set to 2, the 200 mismatch samples of `q_mismatch` at tt (50 at each end 
 
 ## Where the spread comes from
 
-benches/mismatch_groups.py writes a copy of the project in which the two cores are cells of their own and every MOS device outside one group gets mm_ok=0, so that only that group keeps its mismatch. The samples keep their seeds, so every group sees the same draws as the full run. Each row below is `python3 benches/mismatch_groups.py DEST GROUP`, then `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0 --at top=0 --samples N` in DEST (schematic, tt, 200 Hz, Q code 1). The core groups are the OTA (input pairs, loads and output mirrors, tail and output sinks, with their switches) and the CCCII (everything else in the core: translinear loop, loop bias, M1 regulator, X mirrors, Z division).
+benches/mismatch_groups.py writes a copy of the project in which the two cores are cells of their own and every MOS device outside one group gets mm_ok=0, so that only that group keeps its mismatch. The samples keep their seeds, so every group sees the same draws as the full run. Each row below is `python3 benches/mismatch_groups.py DEST GROUP`, then `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0 --at top=0 --samples N` in DEST (schematic, tt, 200 Hz, Q code 1). These runs were made before the new well junctions, which leave Q unchanged (below). The core groups are the OTA (input pairs, loads and output mirrors, tail and output sinks, with their switches) and the CCCII (everything else in the core: translinear loop, loop bias, M1 regulator, X mirrors, Z division).
 
 | Group with mismatch | Samples | Q range | sigma/mean |
 |---|---|---|---|
@@ -51,17 +51,17 @@ Every PMOS whose n-well is off the supply now has a junction to the substrate. T
 
 The junctions do not move Q: the all-on run at 200 Hz gives the same 50 values with and without them. No sample of the runs below rests on the c1 = -0.92 V state. The bench prints c1 at the operating point (c1_v), and every sample lies between 0.639 V and 0.655 V.
 
-## What the core would need
-
-The core is frozen while it is drawn, so its devices were only tried on a copy. With the input pairs of both OTAs at four times their area (44u/4u and 12u/4u) and the loads and output mirrors at twice their area (W and L 1.4 times larger), the first 30 samples at 200 Hz give 4.31% against 4.51% for the same samples without them (both on the bank with its sinks and pq mirror enlarged). The larger loads add phase lag at 5 kHz, where Q without mismatch rises from 2.14 to 2.23 (`--samples 0`). The three parts of OTA1 weigh about the same, so a useful cut needs all of them, the tail and output sinks included, and the CCCII of core 2 next (2.4%). None of this is needed for the row at present.
-
 ## Fix in the bank
 
 The bank's share came from the tops of the NMOS sinks that set it1 and it2 (xtq, xt0, xt1 and the bank feed xtb, 1u/20u per imaster/20) and from the PMOS mirror of it1 (pq). The sink tops are now 0.88u/40u fingers, 3.5 times the area. They share the lower seven rungs of their stack, and at 40u and the same W/L they took about 2.7% more of its current than at 20u, so their width was trimmed by 12%. ib_range at ff_hot then stays inside its 2% (-0.94 to +1.35%, `signoff sim signoff/hakea_band.toml biasbank_range --corner ff_hot --at upper=0,1 --at top=0,1`, schematic). At tt the same bench gives +3.5 to +4.7%, against +2.1 to +2.9% before.
 
-With the pq mirror doubled as well (16 and 30 fingers), the bank's share fell from 2.72% to 1.88% (table above). That mirror was taken back to 8 and 15 fingers, because with it the operating point of the channel at ff_hot, bottom of the upper range, Q code 0 was no longer found (`gate_leak` and `f0_vs_q` at that setting), while with the sinks alone both converge. The bank's share with the sinks alone was not run on its own. By the area law it lies near 2.1%, with the pq mirror as its largest part (about 1.3%).
+With the pq mirror doubled as well (16 and 30 fingers), the bank's share fell from 2.72% to 1.88% (table above). That mirror was taken back to 8 and 15 fingers, because with it the operating point of the channel at ff_hot, bottom of the upper range, Q code 0 was no longer found (`gate_leak` and `f0_vs_q` at that setting), while with the sinks alone both converge. The bank's share with the sinks alone was not run on its own. By the area law it lies near 2.1% (an estimate), with the pq mirror as its largest part.
 
 The gate current on nb rises from 1.00% to 1.02% of the master current at ff_hot (`gate_leak`).
+
+## What the core would need
+
+The core is frozen while it is drawn, so its devices were only tried on a copy. With the input pairs of both OTAs at four times their area (44u/4u and 12u/4u) and the loads and output mirrors at twice their area (W and L 1.4 times larger), the first 30 samples at 200 Hz give 4.31% against 4.51% for the same samples without them (both on the bank with its sinks and pq mirror enlarged). The larger loads add phase lag at 5 kHz, where Q without mismatch rises from 2.14 to 2.23 (`--samples 0`). The three parts of OTA1 weigh about the same, so a useful cut needs all of them, the tail and output sinks included, and the CCCII of core 2 next (2.4%). None of this is needed for the row at present.
 
 ## Results
 
@@ -78,7 +78,7 @@ FINAL2
 
 Every sample with a figure lies within 1.5 to 2.7 with at least 0.28 to spare below and 0.34 above, and c1 rests between 0.639 V and 0.655 V in all of them. Q without mismatch is 2.00, 2.07, 2.05 and 2.14 at the four settings (`--samples 0`), so the upper range sits a little high. q_spread prints in every such run as the sigma/mean of the samples.
 
-Two samples at 1 kHz of the upper range (7 and 19) found no operating point: gmin and source stepping fail and the transient start ends in "timestep too small". This is not new. The same run on the schematic before this change (no bank resizing and no new junctions) failed in 2 of the first 7 samples at that setting. In a standalone run of sample 7 the operating point is found, and Q is 1.995, when rshunt is 1e11 instead of 1e12. Without the .nodeset on the d1 nodes it still fails. The sign-off options were left as they are.
+Two samples at 1 kHz of the upper range (7 and 19) found no operating point: gmin and source stepping fail and the transient start ends in "timestep too small". This is not new: the same bench on the schematic without the resized bank and the new junctions failed in 2 of the first 7 samples at that setting (`--samples 7`). In a standalone run of sample 7 the operating point is found, and Q is 1.995, when rshunt is 1e11 instead of 1e12. Without the .nodeset on the d1 nodes it still fails. The sign-off options were left as they are.
 
 ## Status
 
