@@ -65,20 +65,27 @@ The core is frozen while it is drawn, so its devices were only tried on a copy. 
 
 ## Results
 
-Schematic, tt, Q code 1, 50 samples a setting, `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0,1 --at top=0,1`, with the bank's sinks and its pq mirror enlarged:
+Schematic, tt, Q code 1, 50 samples a setting, final bank (sink tops enlarged, pq mirror at its first size). The lower range and the 5 kHz setting come from `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0,1 --at top=0,1` and `... --at upper=0,1 --at top=1`. The first run was stopped after 27 samples of the upper range's bottom setting.
 
-| Setting | Samples with a figure | Q range | Mean | sigma/mean (q_spread) |
+| Setting | Samples run | With a figure | Q range | Mean | sigma/mean (q_spread) |
+|---|---|---|---|---|---|
+| 200 Hz (lower range, bottom) | 50 | 50 | 1.778 to 2.164 | 1.993 | 4.60% |
+| 1 kHz (upper range, bottom) | 27 | 22 | 1.971 to 2.272 | 2.098 | 3.87% |
+| 1 kHz (lower range, top) | 50 | 50 | 1.866 to 2.235 | 2.045 | 3.93% |
+| 5 kHz (upper range, top) | 50 | 50 | 1.968 to 2.343 | 2.136 | 3.94% |
+
+The same runs with the pq mirror doubled as well, all 200 samples:
+
+| Setting | With a figure | Q range | Mean | sigma/mean |
 |---|---|---|---|---|
-| 200 Hz (lower range, bottom) | 50 | 1.798 to 2.184 | 1.993 | 4.60% |
-| 1 kHz (upper range, bottom) | 48 | 1.928 to 2.295 | 2.075 | 4.32% |
-| 1 kHz (lower range, top) | 50 | 1.885 to 2.221 | 2.045 | 3.97% |
-| 5 kHz (upper range, top) | 50 | 1.987 to 2.364 | 2.136 | 4.09% |
+| 200 Hz | 50 | 1.798 to 2.184 | 1.993 | 4.60% |
+| 1 kHz, upper range | 48 | 1.928 to 2.295 | 2.075 | 4.32% |
+| 1 kHz, lower range | 50 | 1.885 to 2.221 | 2.045 | 3.97% |
+| 5 kHz | 50 | 1.987 to 2.364 | 2.136 | 4.09% |
 
-FINAL2
+Every sample with a figure lies within 1.5 to 2.7, at least 0.27 above the lower limit and 0.33 below the upper one, and c1 rests between 0.639 V and 0.655 V in all of them. Q without mismatch is 2.00, 2.07, 2.05 and 2.14 at the four settings (`--samples 0`), so the upper range sits a little high. q_spread prints in every such run as the sigma/mean of the samples.
 
-Every sample with a figure lies within 1.5 to 2.7 with at least 0.28 to spare below and 0.34 above, and c1 rests between 0.639 V and 0.655 V in all of them. Q without mismatch is 2.00, 2.07, 2.05 and 2.14 at the four settings (`--samples 0`), so the upper range sits a little high. q_spread prints in every such run as the sigma/mean of the samples.
-
-Two samples at 1 kHz of the upper range (7 and 19) found no operating point: gmin and source stepping fail and the transient start ends in "timestep too small". This is not new: the same bench on the schematic without the resized bank and the new junctions failed in 2 of the first 7 samples at that setting (`--samples 7`). In a standalone run of sample 7 the operating point is found, and Q is 1.995, when rshunt is 1e11 instead of 1e12. Without the .nodeset on the d1 nodes it still fails. The sign-off options were left as they are.
+At the bottom of the upper range some samples find no operating point (5 of 27 in the final run, samples 4, 7, 9, 19 and 23, and 2 of 50 with the pq mirror doubled): gmin and source stepping fail and the transient start ends in "timestep too small". This is not new: the same bench on the schematic without the resized bank and the new junctions failed in 2 of the first 7 samples at that setting (`--samples 7`). In a standalone run of sample 7 (pq mirror doubled) the operating point is found, and Q is 1.995, when rshunt is 1e11 instead of 1e12. Without the .nodeset on the d1 nodes it still fails. The sign-off options were left as they are.
 
 ## Status
 
