@@ -155,9 +155,17 @@ def show_table(text, quantities):
     """Device name and the named quantities from ngspice 'show n : ...' output."""
     devices = {}
     names = []
+    mos = True
     for line in text.splitlines():
         fields = line.split()
         if not fields:
+            continue
+        if line.rstrip().endswith("loaded with OSDI"):
+            # other OSDI devices (the kit's r3_cmc resistors) share the 'n' prefix and print ?????
+            mos = fields[0].startswith("PSP103")
+            names = []
+            continue
+        if not mos:
             continue
         if fields[0] == "device":
             names = fields[1:]

@@ -543,3 +543,17 @@ def test_gate_leak_refuses_missing_or_garbled_input(tmp_path):
     (tmp_path / "gate.txt").unlink()
     with pytest.raises(post.MeasureError):
         post.run("gate_leak", str(tmp_path))
+
+
+def test_show_skips_resistor_blocks_but_not_garbled_mos():
+    mos = show([(0.0, CHANNEL[:1])])
+    resistor = ("\n r3_cmc: A simulator independent device loaded with OSDI\n"
+                "     device        n.xdut.xr2.nr1\n      model   xdut.xr2:rmod_rhigh\n"
+                "        vds             ?????????\n        vgs             ?????????\n"
+                "       vdss             ?????????\n        ids             ?????????\n")
+    for text in (mos + resistor, resistor + mos):
+        (time, table), = post.snapshots(text)
+        assert len(table) == 1 and not any("xr2" in name for name in table)
+    garbled = mos.replace("vds ", "vds ?", 1)
+    with pytest.raises(post.MeasureError):
+        post.snapshots(garbled + resistor)

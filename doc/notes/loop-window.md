@@ -48,4 +48,4 @@ X and Y then have 0.2 V below the P3 level and 0.23 V above d4. The tightest dev
 
 ## Status
 
-On the schematic, with the first vds_margin bench (two instants at the law's f0), every core device has a positive margin at ss_cold (3 mV at least), tt and ff_hot (9 mV at least). The bench that samples a whole period at the measured f0 is run by the sign-off. f0_law on the same schematic is 0.84 to 0.89 at ss_cold, 0.95 to 0.99 at tt and 1.06 to 1.16 at ff_hot (`signoff sim signoff/hakea_band.toml f0_law`, each corner, both ends of both ranges).
+On the schematic of this core, before it was drawn, vds_margin (48 instants over a period at the measured f0) gives +4.2 mV at ss_cold and +21.7 mV at tt at the worst setting, and f0_law comes to 0.88 to 0.95 at ss_cold and 1.02 to 1.12 at ff_hot (`signoff sim signoff/hakea_band.toml BENCH --corner CORNER`, both ends of both ranges, runs `--out build/vds_ss2`, `build/vds_tt`, `build/f0_ss` and `build/f0_ff`). At ff_hot vds_margin is still missed by the bank's top rungs and the regulator's PMOS sources (doc/notes/vds-margin-ff-hot.md). The figures on the drawn core are in the README.
