@@ -2,7 +2,7 @@
 
 hakea-band is a current-mode band-pass channel for the acoustic wake-up path of a hearing wearable. It is a universal biquad of two CCCCTAs (a translinear CCCII with a multi-tanh doublet OTA in each) and two grounded 20 pF cap_cmim capacitors, on IHP SG13G2 sg13_lv devices in weak inversion. It runs from one supply of 1.08 to 1.32 V at 0 to 70 C and draws about a microamp. Its pole frequency follows a master bias current, a pin selects a range of 200 Hz to 1 kHz or 1 to 5 kHz, and a two-bit code sets Q to 4, 2, 1.33 or 1 without moving f0.
 
-This release is the first cut on transistors. Every block exists at transistor level and the channel filters at the typical corner. The core (ccccta) is drawn, and every channel bench simulates its extraction. The model, the control logic and the datasheet follow.
+Every block exists at transistor level, the core (ccccta) is drawn, and every channel bench simulates its extraction. The model, the control logic and the datasheet follow.
 
 ## Block diagram
 
@@ -42,57 +42,52 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads, made before the core was drawn, in the run `signoff run signoff/hakea_band.toml` that .ci/run made on a clean clone on 24 December 2026 (verdict SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
+The figures below come from the sign-off run `signoff run signoff/hakea_band.toml` of 24 December 2026 on commit 1a7ba77, with both cores extracted from their drawn layout (capacitance only) and the follower and the bias bank from the schematic. In that run the vds_margin and gate_leak records could not be read by the post step of that commit (the kit's resistor devices in the operating-point listing), so their figures come from benches/post.py of commit 774e6dd run on the same records. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
 
-| Row | Limit | Figure (schematic) | Status |
+| Row | Limit | Figure (extracted core) | Status |
 |---|---|---|---|
-| f0_law | 0.75 to 1.25 | 0.94 to 0.99 (tt), 0.80 to 0.88 (ss_cold), 1.05 to 1.22 (ff_hot) but 1.97 at ff_hot, 200 Hz | missed at ff_hot, 200 Hz |
-| f0_vs_q | at most 5% | 0.99 to 1.82%; no figure at ff_hot, 200 Hz (Q at code 0 is 2.04) | missed at ff_hot, 200 Hz |
-| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.497 to 2.376 over 200 samples (tt) | missed by one sample |
-| supply | at most 2 uA | 1.12 uA (tt, 5 kHz, Q = 1) | met |
-| thd | at most -40 dBc | -47.7 to -44.0 dBc (tt), second harmonic -56.1 to -44.8 dBc | met |
-| dr | at least 40 dB | 43.5 dB (tt, upper range, estimate from .noise) | met |
-| function_typical | at most 1.5 dB | 0.32 and 0.72 dB (tt, lower and upper range) | met |
-| function_corners | at most 3 dB | 0.32 to 2.66 dB | met |
-| stability | at least 45 deg | 75.8 to 82.1 deg, worst loop | met |
+| f0_law | 0.75 to 1.25 | 0.97 to 1.04 (tt), 0.89 to 0.96 (ss_cold), 1.02 to 1.13 (ff_hot) | met |
+| f0_vs_q | at most 5% | 0.51 to 4.12% | met |
+| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.771 to 2.254 over 200 samples (tt) | met |
+| supply | at most 2 uA | 1.40 uA (tt, 5 kHz, Q = 1) | met |
+| thd | at most -40 dBc | -46.8 to -41.4 dBc, but -38.8 dBc at 5 kHz (tt) | missed at 5 kHz |
+| dr | at least 40 dB | 42.9 and 43.5 dB (tt, upper range, estimate from .noise) | met |
+| function_typical | at most 1.5 dB | 0.40 to 0.88 dB (tt) | met |
+| function_corners | at most 3 dB | 0.34 to 1.72 dB | met |
+| stability | at least 45 deg | 49.5 to 56.8 deg, worst loop (the cores' M1 drain regulators) | met |
 | model_f0, ctrl_*, flow_* | | not built yet | pending |
 
 Rows of the project's own configuration:
 
-| Row | Limit | Figure (schematic) | Status |
+| Row | Limit | Figure (extracted core) | Status |
 |---|---|---|---|
-| q_code0 to q_code3 | within 25% of 4/N | 3.33 to 4.32, 1.84 to 2.05, 1.21 to 1.38, 0.90 to 1.05 | no figure at ff_hot, 200 Hz |
-| ib_range | I_B within 2% at ff_hot | -1.09 to +0.43% | met |
-| vds_margin | at least 0 mV at ss_cold | -102 mV | missed |
-| powerup_c1, powerup_vrefx | at most 10 mV | 0.15 mV and 0.007 mV at most (tt) | met |
-| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.83 to 1.07, gm 1.00 to 1.08 of the law (tt) | printed |
-| mode_change (stretch) | none | 3.4 mV of c1 shift, 1 ms to resettle (tt) | printed |
+| q_code0 to q_code3 | within 25% of 4/N | 3.39 to 4.82, 1.77 to 2.16, 1.19 to 1.40, 0.89 to 1.03 | met |
+| ib_range | I_B within 2% at ff_hot | -0.94 to +1.36% | met |
+| ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | +7.0 to +8.3% | missed |
+| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -18.4 mV (ss_cold), -66.9 mV (ff_hot) | missed at ss_cold and ff_hot |
+| powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | met |
+| gate_leak | at most 1% | 0.80% (ss_cold), 1.95% (tt), 6.50% (ff_hot) on the OTA tail node | missed at tt and ff_hot |
+| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | printed |
+| q_spread (stretch) | none | sigma/mean of Q 3.6 to 4.7% | printed |
+| mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | printed |
 
-At tt with Q set to 2 (code 1) and no mismatch, Q comes to 2.00 to 2.03 at the four settings, and the vref ripple in the thd bench stays at 0.45% of the c1 swing or less.
-
-What is not met or not built is listed in signoff/pending with its reason, and CI prints that list. The design notes in doc/notes/ give the cause and the status of each miss, and doc/design_review.rst keeps the review table.
+Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 
 ![ccccta](doc/ccccta.png)
 
-The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 258.9 um) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). The core's configuration, signoff/ccccta.toml, holds the core alone. The figures below come from `signoff run signoff/ccccta.toml` and from single benches of the channel at tt (extracted core, the other blocks from the schematic), each next to the same run on the schematic.
+The core is drawn by layout/ccccta.py with the kit's PCells (160.4 x 271.9 um, 43,624 um2) and extracted with capacitance only. The picture is written from the GDS by layout/render.py (`make picture`). The core's configuration, signoff/ccccta.toml, holds the core alone. Figures from `signoff run signoff/ccccta.toml` on commit 774e6dd (extracted):
 
-| Row or bench | Limit | Extracted | Schematic |
-|---|---|---|---|
-| DRC (the kit's KLayout deck) | no error | none | |
-| lvs_isolbox (own match, netgen) | match | match | |
-| lub_distance (LU.b) | at most 20 um | 9.05 um | |
-| wide_spacing (M1.e to TM2.bR) | no pair | none | |
-| core_law, tt | 0.75 to 1.25 | 0.976 to 1.011 | 0.976 to 1.011 |
-| core_law, ss_cold | 0.75 to 1.25 | 0.975 to 1.005 | 0.975 to 1.005 |
-| core_law, ff_hot | 0.75 to 1.25 | 0.962 to 1.037 | 0.962 to 1.036 |
-| ccccta_block rx_ratio, tt | 0.9 to 1.1 | 0.981 to 1.033 | 0.981 to 1.033 |
-| ccccta_block gm_ratio, tt | 0.9 to 1.1 | 0.984 to 1.002 | 0.984 to 1.002 |
-| f0_law, tt | 0.75 to 1.25 | 0.939 to 1.008 | 0.968 to 1.022 |
-| powerup_c1, tt, 1 kHz (upper range), Q = 2, Z2+ gain 0.97 | at most 10 mV | 0.71 mV | |
+| Row | Limit | Figure |
+|---|---|---|
+| DRC (the kit's KLayout deck) | no error | none |
+| lvs_isolbox (own match, netgen) | match | match |
+| lub_distance (LU.b) | at most 20 um | 9.05 um |
+| wide_spacing (M1.e to TM2.bR) | no pair | none |
+| core_law | 0.75 to 1.25 | 0.962 to 1.036 over the three corners and four settings |
 
-The other rows of the channel have not been run on the extracted core yet, so the Results above still come from the schematic. signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). The design note Core layout describes the floorplan, the wells and the extraction.
+signoff's own LVS refuses the schematic's isolbox instances, so the row lvs_isolbox stands in for it (signoff/pending). The design note Core layout describes the floorplan, the wells and the extraction. The drawn routing puts 130 to 260 fF on the core's inner nodes, which the schematic's estimated wire loads did not foresee, and which set the regulator's compensation and the phase-lead resistor on C2 (doc/notes/regulator-extracted.md).
 
 ## Sign-off
 

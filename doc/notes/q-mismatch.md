@@ -89,4 +89,4 @@ At the bottom of the upper range some samples find no operating point (5 of 27 i
 
 ## Status
 
-Open. The row q_mismatch is met by every sample that has an operating point, and it stays in signoff/pending until every sample of the upper range converges. The largest remaining shares are in the core (OTA1 3.4%, CCCII of core 2 2.4%).
+Met on the extracted core. In the sign-off run of 24 December 2026 on commit 1a7ba77 (`signoff run signoff/hakea_band.toml`, both cores extracted, 50 samples at each of the four settings at tt), all 200 samples found an operating point and Q lies within 1.771 to 2.254, with sigma/mean of 3.6 to 4.7% (stretch row q_spread). The non-converging samples above were met on the schematic before the core was drawn, and their cause was not found. The largest remaining shares are in the core (OTA1 3.4%, CCCII of core 2 2.4%).
