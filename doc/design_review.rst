@@ -298,9 +298,11 @@ the changes with their figures. The findings and what was done:
        doublet gives THD of -25 dBc, and about a third of samples would miss -40 dBc.
      - Margin (yield)
      - Not built. Dividing Z1+ and keeping OTA2 undivided, or dividing Z2- by 25, would remove
-       it. The thd row runs without mismatch.
-     - Listed in signoff/pending (thd_lower_offset): a lower-range THD run with a 3 sigma c1
-       offset is not made yet.
+       it. The thd row runs without mismatch. Run with mismatch, the upper range misses too.
+     - Stretch row thd_mismatch: THD at each of eight mismatch samples at all four settings (tt).
+       Before the bench drove the channel's own f0, 5 of 16 lower-range and 8 of 16 upper-range
+       samples missed -40 dBc (worst -28.2 dBc, second harmonic). Listed in signoff/pending
+       (thd_mismatch_yield).
    * - E2
      - The self-cascoded I_x sink under M2 at 148 mV of V_DS (ss_cold) has 16.5 nS of output
        conductance, which c1 would see through M2, lowering Q by up to a third in the lower range.

@@ -18,9 +18,9 @@ xm8 m7 nb vss vss sg13_lv_nmos w=10u l=10u ng=20
 * MASTER SINKS
 * Each sink is whole fingers of the master, eight w=0.5u l=10u rungs, so that its ratio is a
 * count of fingers at every corner. Sinks that shared the master's lower rungs under tops of
-* another geometry ran 6 to 8% high at ss, 0 C, and their long tops held most of the gate area
-* on nb. The stacked cascode on the imaster line holds the top drain of every sink at nb, as in
-* the master, because this NMOS gains about 18 % from V_DS = 0.3 V to 0.8 V even at l=8u.
+* another geometry ran 6 to 8% high at ss, 0 C. The stacked cascode on the imaster line holds
+* the top drain of every sink at nb, as in the master, because this NMOS gains about 18 % from
+* V_DS = 0.3 V to 0.8 V even at l=8u.
 
 * bank feed, imaster/10: two fingers
 xtbr1 tb nb tb1 vss sg13_lv_nmos w=1u l=10u ng=2

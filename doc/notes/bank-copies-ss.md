@@ -25,6 +25,6 @@ Every sink of the bank (the feed, the Q base group and the groups of q0 and q1) 
 | ss_cold | +5.28 to +6.18% | -0.10 to +0.18% |
 | ff_hot (row ib_range) | -0.94 to +1.36% | -1.03 to +0.93% |
 
-The long tops had also carried most of the gate area on nb, which falls out of the five worst nodes of gate_leak at ff_hot (it was 1.02%). A Q group is now one finger of 40 um2 of gate where its top had been 70 um2, and q_mismatch at tt, 5 kHz (`signoff sim ... q_mismatch --corner tt --at upper=1 --at top=1 --samples 50`, extracted core, with the vref decoupling) gives Q of 1.71 to 2.04 with sigma/mean 3.7%.
+The gate current on nb moves only from 1.02% to 0.99% at ff_hot (doc/notes/gate-current.md). A Q group is now one finger of 40 um2 of gate where its top had been 70 um2, and q_mismatch at tt, 5 kHz (`signoff sim ... q_mismatch --corner tt --at upper=1 --at top=1 --samples 50`, extracted core, with the vref decoupling) gives Q of 1.71 to 2.04 with sigma/mean 3.7%.
 
 `make crossings` on commit 773e352 (schematic, doc/crossings.md) gives ib_range of -1.20 to +0.41% over the four crossings, where the run of commit fc6b62c gave -1.87 to +6.40%.

@@ -44,3 +44,11 @@ vref gets four capacitor units (5 pF): two to vss, two to vdd, so that it still 
 ## What is left
 
 The upper range keeps about 2 dB of margin, 2.7 dB less than the schematic at 5 kHz. With vref decoupled, the trials put the rest on no single net: removing the coupling capacitors of the second core's d4, of its x, y and g2, or of its d1 each gains 0.4 to 0.8 dB, and the first core's OTA nodes about 1.4 dB taken together.
+
+## The bench at the channel's own f0
+
+The specification sets THD at f0, and the bench drove the law's f0. Once the bias bank's copies were made exact (doc/notes/bank-copies-ss.md), I_B fell by about 3% at tt and the channel's f0 with it, to 971 Hz and 4692 Hz at the two ends of the upper range, so the tone sat 3 to 6.5% above the band-pass peak and the c1 swing was smaller than at f0. The bench now finds f0 with an .ac (the zero of the output's phase, as vds_margin does) and drives the transient there, still from the supply ramp, and stops if the transient did not start from 0 V. `signoff sim signoff/hakea_band.toml thd --corner tt --at upper=1 --at top=0,1 --samples 0` with both changes (extracted cores): -41.2 dBc at 1 kHz (h2 -43.5, h3 -45.1 dBc) and -41.5 dBc at 5 kHz (h2 -42.7, h3 -47.6 dBc), vref ripple 0.34 and 0.57%.
+
+## THD over mismatch
+
+Run with mismatch (eight samples a setting at tt, extracted cores, the bench still at the law's f0, a scratch configuration that adds a row with samples to signoff/hakea_band.toml), 5 of 16 lower-range samples missed -40 dBc (worst -28.2 dBc at 200 Hz) and 8 of 16 upper-range samples (worst -35.0 dBc at 1 kHz). Every miss is on the second harmonic, which follows the DC offsets that mismatch leaves in the loop and that move the OTAs off their centre. In the lower range OTA2 takes the offset on c1 at a fifth of its full scale, as the design review predicted (finding E1, about a third of samples). The stretch row thd_mismatch now prints this at every CI run, and the yield stands in signoff/pending until the core is changed.
