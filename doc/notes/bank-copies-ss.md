@@ -14,17 +14,4 @@ The top rung of each NMOS sink is a finger of w=1u l=20u, and the master string 
 
 ## Fix
 
-Every sink of the bank (the feed, the Q base group and the groups of q0 and q1) is now whole fingers of the master, eight w=0.5u l=10u rungs each, with no rungs shared: the feed and the q1 group two fingers, the Q base and q0 groups one. Their ratio to the master is then a count of fingers at every corner. The vrefx buffer's tail and sink were already built this way.
-
-`signoff sim signoff/hakea_band.toml biasbank_range --corner ss_cold --at vdd=1.32` and `--corner tt,ss_cold,ff_hot`, with the change (schematic bank). Before: the sign-off run on commit 1a7ba77 for ss, 1.32 V, 0 C and ff_hot, the runs above for tt and ss_cold.
-
-| Case | Before | After |
-|---|---|---|
-| ss, 1.32 V, 0 C (row ib_range_ss_hv) | +7.0 to +8.3% | -0.02 to +0.41% |
-| tt | +2.13 to +2.92% | -0.38 to +0.01% |
-| ss_cold | +5.28 to +6.18% | -0.10 to +0.18% |
-| ff_hot (row ib_range) | -0.94 to +1.36% | -1.03 to +0.93% |
-
-The gate current on nb moves only from 1.02% to 0.99% at ff_hot (doc/notes/gate-current.md). A Q group is now one finger of 40 um2 of gate where its top had been 70 um2, and q_mismatch at tt, 5 kHz (`signoff sim ... q_mismatch --corner tt --at upper=1 --at top=1 --samples 50`, extracted core, with the vref decoupling) gives Q of 1.71 to 2.04 with sigma/mean 3.7%.
-
-`make crossings` on commit 773e352 (schematic, doc/crossings.md) gives ib_range of -1.20 to +0.41% over the four crossings, where the run of commit fc6b62c gave -1.87 to +6.40%.
+Not made yet. The top rung of each sink should be the master's own finger (w=0.5u l=10u), so that every sink string repeats the master string. The case is kept as the row ib_range_ss_hv (ss_cold corner at 1.32 V) and stands in the pending list until it is met.
