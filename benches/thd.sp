@@ -1,4 +1,4 @@
-Band-pass THD at f0 from power-up, Q = 2, input peak 0.2 I_B
+Band-pass THD at the channel's own f0 from power-up, Q = 2, input peak 0.2 I_B
 .include spice/hakea_band.spice
 .include benches/n_typ.inc
 .include benches/channel.inc
@@ -9,16 +9,40 @@ Band-pass THD at f0 from power-up, Q = 2, input peak 0.2 I_B
 .option num_threads=1
 .option method=gear reltol=1e-4 abstol=1e-15
 
-vdd vdd 0 pwl(0 0 1m {vdd})
-bsig src iin i = 0.2*4*pi*{n_typ}*8.617333e-5*(temper + 273.15)*{cnom}*{ftarget}*sin(2*pi*{ftarget}*time)
+* The .op and .ac take the DC value of the supply, the transient starts from its ramp at 0 V
+vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+* The tone's frequency is read from node freq, so the transient can run at the f0 that the .ac finds.
+* Its peak is 0.2 of the law's I_B, which imaster sets.
+vfreq freq 0 {ftarget}
+isig src iin dc 0 ac 1
+bsig src iin i = 0.2*4*pi*{n_typ}*8.617333e-5*(temper + 273.15)*{cnom}*{ftarget}*sin(2*pi*v(freq)*time)
 
 .control
-save vmbp#branch xdut.c1 xdut.vref
-let period = 1/ftarget_v
+save vmbp#branch xdut.c1 xdut.vref vdd
+
+* F0 OF THE CHANNEL
+op
+let fstart = ftarget_v/4
+let fstop = ftarget_v*4
+ac dec 400 $&fstart $&fstop
+let h = i(vmbp)
+meas ac f0 when vp(h)=0
+alter vfreq dc = $&f0
+* Vectors made from here on go to the const plot, which the transient's plot still sees
+set f0_text = "$&f0"
+setplot const
+let f0 = $f0_text
+
+let period = 1/f0
 let tstop = periods_v*period
 let tstep = period/50
 let tmax = period/500
 tran $&tstep $&tstop 0 $&tmax
+* The ramp must start from 0 V, or the run is not a power-up
+if abs(v(vdd)[0]) > 1e-6
+  echo "thd: the transient did not start from the supply ramp"
+  quit 1
+end
 
 * WINDOW
 let window = tstop - period
@@ -29,7 +53,7 @@ echo "$&period" > period.dat
 echo "$&window" > window.dat
 
 * HARMONICS
-fourier $&ftarget_v i(vmbp)
+fourier $&f0 i(vmbp)
 let thd_dbc = 20*log10(thd11/100)
 let h2_dbc = 20*log10(fourier11[1][2]/fourier11[1][1])
 let h3_dbc = 20*log10(fourier11[1][3]/fourier11[1][1])

@@ -26,8 +26,10 @@ First review
        28 mV swing of c1.
      - Fails outright
      - vref carries gate current only. Z2+ returns to vrefx, Z1- goes to vss. Y1 also sits on
-       vrefx, because it draws the mismatch of its two loop-bias copies.
-     - ``thd`` prints vref_ripple_pct beside the THD; rows thd and function.
+       vrefx, because it draws the mismatch of its two loop-bias copies. Once the core was drawn,
+       its OTA nodes coupled 2.1% ripple onto vref, and vref got 5 pF of decoupling.
+     - ``thd`` prints vref_ripple_pct beside the THD; rows thd, function and vref_ripple (at
+       most 1% of the c1 swing at all four settings).
    * - R2
      - Loop NMOS with bulk on vss: Rx 16% low and 7.5% second harmonic in the X current.
      - Fails thd

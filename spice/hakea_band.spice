@@ -79,6 +79,16 @@ xc2u14 c2b vss cap_cmim w=28.8u l=28.8u
 xc2u15 c2b vss cap_cmim w=28.8u l=28.8u
 xc2u16 c2b vss cap_cmim w=28.8u l=28.8u
 
+* VREF DECOUPLING
+* vref is a diode stack of tens of MOhm, and the drawn cores couple their OTA nodes onto it: the
+* ripple came to 2.1% of the c1 swing at 5 kHz and lowered THD to -38.8 dBc there (extracted).
+* Four capacitor units (5 pF) take it to about 0.5%. Half go to vdd, so that vref still splits a
+* fast supply step as its stack does, and starts near vdd/2 at power-up.
+xcv1 vref vss cap_cmim w=28.8u l=28.8u
+xcv2 vref vss cap_cmim w=28.8u l=28.8u
+xcv3 vdd vref cap_cmim w=28.8u l=28.8u
+xcv4 vdd vref cap_cmim w=28.8u l=28.8u
+
 * WIRE LOADS
 * Capacitor plates and the routes between the two cores
 xw1 c1 vss cparasitic c=40f
