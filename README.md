@@ -42,36 +42,37 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/hakea_band.toml` of 24 December 2026 on commit 1a7ba77, with both cores extracted from their drawn layout (capacitance only) and the follower and the bias bank from the schematic. In that run the vds_margin and gate_leak records could not be read by the post step of that commit (the kit's resistor devices in the operating-point listing), so their figures come from benches/post.py of commit 774e6dd run on the same records. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
+The figures below come from the sign-off run of .ci/run (`signoff run signoff/hakea_band.toml`) of 25 December 2026 on commit 4864fff, with both cores extracted from their drawn layout (capacitance only) and the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
 
 | Row | Limit | Figure (extracted core) | Status |
 |---|---|---|---|
-| f0_law | 0.75 to 1.25 | 0.97 to 1.04 (tt), 0.89 to 0.96 (ss_cold), 1.02 to 1.13 (ff_hot) | met |
-| f0_vs_q | at most 5% | 0.51 to 4.12% | met |
-| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.771 to 2.254 over 200 samples (tt) | met |
+| f0_law | 0.75 to 1.25 | 0.97 to 1.04 (tt), 0.92 to 0.97 (ss_cold), 1.02 to 1.13 (ff_hot) | met |
+| f0_vs_q | at most 5% | 0.52 to 4.12% | met |
+| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.725 to 2.240 over 200 samples (tt) | met |
 | supply | at most 2 uA | 1.40 uA (tt, 5 kHz, Q = 1) | met |
-| thd | at most -40 dBc | -46.8 to -41.4 dBc, but -38.8 dBc at 5 kHz (tt) | missed at 5 kHz |
-| dr | at least 40 dB | 42.9 and 43.5 dB (tt, upper range, estimate from .noise) | met |
-| function_typical | at most 1.5 dB | 0.40 to 0.88 dB (tt) | met |
-| function_corners | at most 3 dB | 0.34 to 1.72 dB | met |
-| stability | at least 45 deg | 49.5 to 56.8 deg, worst loop (the cores' M1 drain regulators) | met |
+| thd | at most -40 dBc | -47.6 to -41.7 dBc at the channel's own f0 (tt) | met |
+| dr | at least 40 dB | 43.7 and 44.2 dB (tt, upper range, estimate from .noise) | met |
+| function_typical | at most 1.5 dB | 0.36 to 0.77 dB (tt) | met |
+| function_corners | at most 3 dB | 0.34 to 1.47 dB | met |
+| stability | at least 45 deg | 49.5 to 56.9 deg, worst loop (the cores' M1 drain regulators) | met |
 | model_f0, ctrl_*, flow_* | | not built yet | pending |
 
 Rows of the project's own configuration:
 
 | Row | Limit | Figure (extracted core) | Status |
 |---|---|---|---|
-| q_code0 to q_code3 | within 25% of 4/N | 3.39 to 4.82, 1.77 to 2.16, 1.19 to 1.40, 0.89 to 1.03 | met |
+| q_code0 to q_code3 | within 25% of 4/N | 3.52 to 4.59, 1.80 to 2.16, 1.20 to 1.41, 0.89 to 1.03 | met |
 | ib_range | I_B within 2% at ff_hot | -0.94 to +1.36% | met |
 | ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | +7.0 to +8.3% | missed |
-| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -18.4 mV (ss_cold), -66.9 mV (ff_hot) | missed at ss_cold and ff_hot |
+| vref_ripple | at most 1% of the c1 swing | 0.08 to 0.57% (tt) | met |
+| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -17.6 mV (ss_cold), -66.9 mV (ff_hot) | missed at ss_cold and ff_hot |
 | powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | met |
 | gate_leak | at most 1% | 0.80% (ss_cold), 1.95% (tt), 6.50% (ff_hot) on the OTA tail node | missed at tt and ff_hot |
 | core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | printed |
-| q_spread (stretch) | none | sigma/mean of Q 3.6 to 4.7% | printed |
+| q_spread (stretch) | none | sigma/mean of Q 3.5 to 4.7% | printed |
 | mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | printed |
 
-Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
+Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once on a revision that was taken back: 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 

@@ -19,3 +19,7 @@ The specification sets THD at f0, and the bench drove the law's f0, while the ch
 ## Tried with it, and taken back
 
 Bias bank sinks built from whole master fingers met ib_range_ss_hv (+0.41% at ss, 1.32 V, 0 C), but with them the sign-off run of .ci/run (revision a5f3a5e) found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, also when that code runs alone; a scratch run of that deck with this revision's bank converges (f0 4480 Hz). The same run showed THD over mismatch (eight samples a setting, tt, at the channel's own f0) missing -40 dBc in 6 of 16 lower-range samples (worst -25.7 dBc) and 8 of 16 upper-range samples (worst -34.9 dBc), each on the second harmonic (design review, finding E1).
+
+## Status
+
+Met. In the sign-off run of .ci/run on commit 4864fff (extracted cores, the bench at the channel's own f0 of 208, 1016, 1002 and 4875 Hz): -46.4, -41.7, -47.6 and -42.0 dBc at 200 Hz, 1 kHz upper, 1 kHz lower and 5 kHz; vref ripple 0.08 to 0.57%.
