@@ -72,7 +72,7 @@ Rows of the project's own configuration:
 | q_spread (stretch) | none | sigma/mean of Q 3.5 to 4.7% | printed |
 | mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | printed |
 
-Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once on a revision that was taken back: 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
+Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once, in the sign-off run of .ci/run on commit a5f3a5e (extracted cores), a revision that was taken back: 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 

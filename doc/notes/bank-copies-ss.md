@@ -18,4 +18,4 @@ Not made yet. The top rung of each sink should be the master's own finger (w=0.5
 
 ## Fix tried, not in this revision
 
-Every sink made of whole master fingers (eight w=0.5u l=10u rungs each, no shared rungs: the feed and the q1 group two fingers, the Q base and q0 groups one) gave -0.02 to +0.41% at ss, 1.32 V, 0 C, -0.38 to +0.01% at tt and -1.03 to +0.93% at ff_hot (`signoff sim signoff/hakea_band.toml biasbank_range`, schematic bank), and all four crossings within -1.20 to +0.41%. In the sign-off run of .ci/run on that revision (a5f3a5e) the channel then found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, where this revision's bank converges, so the change was taken back. The operating point of the new bank at ss_cold with all Q groups on is the next thing to look at.
+Every sink made of whole master fingers (eight w=0.5u l=10u rungs each, no shared rungs: the feed and the q1 group two fingers, the Q base and q0 groups one) gave -0.02 to +0.41% at ss, 1.32 V, 0 C, -0.38 to +0.01% at tt and -1.03 to +0.93% at ff_hot (`signoff sim signoff/hakea_band.toml biasbank_range` on the circuit of commit 773e352, schematic bank), and all four crossings within -1.20 to +0.41% (`make crossings` on 773e352, schematic). In the sign-off run of .ci/run on that revision (a5f3a5e) the channel then found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, where this revision's bank converges, so the change was taken back. The operating point of the new bank at ss_cold with all Q groups on is the next thing to look at.
