@@ -7,8 +7,10 @@ xdut iin ibp ilp imaster upper q0 q1 vdd 0 hakea_band
 
 * Starting guess for the operating point: without it the lower range can fail to converge. The
 * regulation loops of the cores also need more than the default 100 Newton iterations from some
-* starting guesses.
-.option itl1=1000
+* starting guesses. With the bias bank's sinks built from whole master fingers, the operating point
+* at ss, 0 C, 5 kHz, Q code 3 ran into NaN under the default reltol of 1e-3 (every homotopy
+* failed) and converges under 1e-4, to within 1 uV of vref as with the previous bank.
+.option itl1=1000 reltol=1e-4
 .nodeset v(xdut.c1)={vdd/2} v(xdut.c2)={vdd/2} v(xdut.xcc1.g1)={vdd/2+0.05} v(xdut.xcc2.g1)={vdd/2+0.05} v(xdut.d11)={vdd-0.15} v(xdut.d12)={vdd-0.15}
 
 * MASTER BIAS

@@ -113,7 +113,9 @@ def document(config, values, status, run, verdicts, problems):
              "The block benches run once at the crossings of process, supply and temperature that the "
              "specification's ranges allow, and with the passives pulled against the transistors. "
              "These corners are not corners of the sign-off configuration. "
-             f"Every figure comes from the {' and '.join(netlists)} with estimated wire loads.", "",
+             f"Every figure comes from the {' and '.join(netlists)}. The bias bank, the follower and "
+             "the channel's top level carry estimated wire loads; the drawn core's schematic has none, "
+             "and its extraction is not used here.", "",
              "## Corners", ""]
     lines += corner_table(corners)
     lines += ["", "## Rows", "", "| Row | Limit | Figure |", "|---|---|---|"]

@@ -16,39 +16,59 @@ xm7 m6 nb m7 vss sg13_lv_nmos w=10u l=10u ng=20
 xm8 m7 nb vss vss sg13_lv_nmos w=10u l=10u ng=20
 
 * MASTER SINKS
-* The six sink fingers share the lower seven rungs. Every top rung has its own cascode,
-* because this NMOS gains about 18 % from V_DS = 0.3 V to 0.8 V even at l=8u.
-xs2 s1 nb s2 vss sg13_lv_nmos w=3u l=10u ng=6
-xs3 s2 nb s3 vss sg13_lv_nmos w=3u l=10u ng=6
-xs4 s3 nb s4 vss sg13_lv_nmos w=3u l=10u ng=6
-xs5 s4 nb s5 vss sg13_lv_nmos w=3u l=10u ng=6
-xs6 s5 nb s6 vss sg13_lv_nmos w=3u l=10u ng=6
-xs7 s6 nb s7 vss sg13_lv_nmos w=3u l=10u ng=6
-xs8 s7 nb vss vss sg13_lv_nmos w=3u l=10u ng=6
+* Each sink is whole fingers of the master, eight w=0.5u l=10u rungs, so that its ratio is a
+* count of fingers at every corner. Sinks that shared the master's lower rungs under tops of
+* another geometry ran 6 to 8% high at ss, 0 C. The stacked cascode on the imaster line holds
+* the top drain of every sink at nb, as in the master, because this NMOS gains about 18 % from
+* V_DS = 0.3 V to 0.8 V even at l=8u.
 
-* The tops of the bank feed and the Q groups set the ratio of it1 to it2 and so Q, and their
-* fingers are 0.88u/40u, 3.5 times the area of the 1u/20u first cut. At 40u the tops took 2.7%
-* more of their stack's current at the same W/L, and the narrower finger takes that back.
-
-* bank feed, imaster/10
-xtb tb nb s1 vss sg13_lv_nmos w=3.52u l=40u ng=4
+* bank feed, imaster/10: two fingers
+xtbr1 tb nb tb1 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr2 tb1 nb tb2 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr3 tb2 nb tb3 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr4 tb3 nb tb4 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr5 tb4 nb tb5 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr6 tb5 nb tb6 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr7 tb6 nb tb7 vss sg13_lv_nmos w=1u l=10u ng=2
+xtbr8 tb7 nb vss vss sg13_lv_nmos w=1u l=10u ng=2
 xcb2 cb imaster tb vss sg13_lv_nmos w=2u l=20u ng=2
 xcb1 pb imaster cb vss sg13_lv_nmos w=2u l=20u ng=2
 
-* Q base group, imaster/20
-xtq tq nb s1 vss sg13_lv_nmos w=1.76u l=40u ng=2
+* Q base group, imaster/20: one finger
+xtqr1 tq nb tq1 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr2 tq1 nb tq2 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr3 tq2 nb tq3 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr4 tq3 nb tq4 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr5 tq4 nb tq5 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr6 tq5 nb tq6 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr7 tq6 nb tq7 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xtqr8 tq7 nb vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 xcq2 cq imaster tq vss sg13_lv_nmos w=1u l=20u
 xcq1 pq imaster cq vss sg13_lv_nmos w=1u l=20u
 
-* Q group of q0, imaster/20
-xt0 t0 nb s1 vss sg13_lv_nmos w=1.76u l=40u ng=2
+* Q group of q0, imaster/20: one finger
+xt0r1 t0 nb t01 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r2 t01 nb t02 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r3 t02 nb t03 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r4 t03 nb t04 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r5 t04 nb t05 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r6 t05 nb t06 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r7 t06 nb t07 vss sg13_lv_nmos w=0.5u l=10u ng=1
+xt0r8 t07 nb vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 xc02 c0 imaster t0 vss sg13_lv_nmos w=1u l=20u
 xc01 g0 imaster c0 vss sg13_lv_nmos w=1u l=20u
 xsw0a pq q0i g0 vss sg13_lv_nmos w=0.15u l=0.3u
 xsw0b vdd q0b g0 vss sg13_lv_nmos w=0.15u l=0.3u
 
-* Q group of q1, imaster/10
-xt1 t1 nb s1 vss sg13_lv_nmos w=3.52u l=40u ng=4
+* Q group of q1, imaster/10: two fingers
+xt1r1 t1 nb t11 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r2 t11 nb t12 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r3 t12 nb t13 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r4 t13 nb t14 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r5 t14 nb t15 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r6 t15 nb t16 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r7 t16 nb t17 vss sg13_lv_nmos w=1u l=10u ng=2
+xt1r8 t17 nb vss vss sg13_lv_nmos w=1u l=10u ng=2
 xc12 c1 imaster t1 vss sg13_lv_nmos w=2u l=20u ng=2
 xc11 g1 imaster c1 vss sg13_lv_nmos w=2u l=20u ng=2
 xsw1a pq q1i g1 vss sg13_lv_nmos w=0.15u l=0.3u
