@@ -14,8 +14,19 @@ The top rung of each NMOS sink is a finger of w=1u l=20u, and the master string 
 
 ## Fix
 
-Not made yet. The top rung of each sink should be the master's own finger (w=0.5u l=10u), so that every sink string repeats the master string. The case is kept as the row ib_range_ss_hv (ss_cold corner at 1.32 V) and stands in the pending list until it is met.
+Every sink of the bank (the feed, the Q base group and the groups of q0 and q1) is now whole fingers of the master, eight w=0.5u l=10u rungs each, with no rungs shared: the feed and the q1 group two fingers, the Q base and q0 groups one. Their ratio to the master is then a count of fingers at every corner. The vrefx buffer's tail and sink were already built this way.
 
-## Fix tried, not in this revision
+`signoff sim signoff/hakea_band.toml biasbank_range --corner ss_cold --at vdd=1.32` and `--corner tt,ss_cold,ff_hot` on the circuit of commit 40a7eb8 (schematic bank). Before: the sign-off run of .ci/run on commit 4864fff.
 
-Every sink made of whole master fingers (eight w=0.5u l=10u rungs each, no shared rungs: the feed and the q1 group two fingers, the Q base and q0 groups one) gave -0.02 to +0.41% at ss, 1.32 V, 0 C, -0.38 to +0.01% at tt and -1.03 to +0.93% at ff_hot (`signoff sim signoff/hakea_band.toml biasbank_range` on the circuit of commit 773e352, schematic bank), and all four crossings within -1.20 to +0.41% (`make crossings` on 773e352, schematic). In the sign-off run of .ci/run on that revision (a5f3a5e) the channel then found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, where this revision's bank converges, so the change was taken back. The operating point of the new bank at ss_cold with all Q groups on is the next thing to look at.
+| Case | Before | After |
+|---|---|---|
+| ss, 1.32 V, 0 C (row ib_range_ss_hv) | +7.0 to +8.3% | -0.02 to +0.41% |
+| ff_hot (row ib_range) | -0.94 to +1.36% | -1.03 to +0.93% |
+
+The first time this bank was tried (commit 773e352), tt gave -0.38 to +0.01% and ss_cold -0.10 to +0.18%, against +2.13 to +2.92% and +5.28 to +6.18% before, and `make crossings` gave -1.20 to +0.41% over the four crossings. A Q group is now one finger of 40 um2 of gate where its top had been 70 um2; q_mismatch at tt, 5 kHz with 50 samples gave Q of 1.71 to 2.04 (sigma/mean 3.7%, extracted core, on that revision).
+
+## Operating point at ss, 0 C, 5 kHz, Q code 3
+
+With this bank the sign-off run of .ci/run on commit a5f3a5e found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3: dynamic and true gmin stepping, source stepping and the transient operating point all failed, with NaN on every node and the last trouble in the isolated p-well diode of the first core. The old bank converged on the same deck. The solution is not marginal, and the failure was Newton's. On a copy of that run's deck (operating point alone, extracted cores), the new bank failed under the default reltol of 1e-3 and with method=gear alone, and converged under reltol=1e-4 to vref = 549.338 mV, where the old bank gives 549.339 mV. A gmin of 1e-13 or 1e-12 also converged but moved vref by 0.1 and 1.1 mV through the diode stack of vref, so it was not taken.
+
+The channel benches now set reltol=1e-4 for every run, as the transient benches already did. `signoff sim signoff/hakea_band.toml f0_vs_q --corner ss_cold` and `--corner tt,ff_hot` on commit 40a7eb8 (extracted cores) converge at every point, f0_vs_q 0.53 to 4.16% with all four Q codes in range at the three corners.

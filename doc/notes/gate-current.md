@@ -42,7 +42,7 @@ In weak inversion both the channel charge and the drain current follow the same 
 
 In weak inversion the channel charge of a device falls linearly from source to drain, so a device that carries I over a length L holds Q = I L^2/(2 mu U_T) whatever its width, and a stack of rungs holds what one device of their total length would. A stack that carries no current holds its source-end charge over the whole length, twice that. So the share that a node loses goes with the square of the length of every device on its gate, and a copy divided by series stacking costs as much as it divides. This is an estimate from the device physics; the figures below are simulated.
 
-1. Bank sinks made of whole master fingers (tried for the bank copies at ss, 0 C, doc/notes/bank-copies-ss.md, and taken back with them). The long 0.88u/40u tops went, but nb moved only from 1.02% to 0.99% at ff_hot (top of the upper range): by the estimate above, the master's own twenty stacks and the vrefx buffer's output sink, 24 stacks at 1.2 imaster, hold about 85% of the charge on its gate. `signoff sim signoff/hakea_band.toml gate_leak --corner ff_hot` on the circuit of commit 773e352, extracted cores: 5.34 to 6.50%, it2 and it1 still the worst.
+1. Bank sinks made of whole master fingers (the fix of the bank copies at ss, 0 C, doc/notes/bank-copies-ss.md, taken back once and now in the bank). The long 0.88u/40u tops went, but nb moved only from 1.02% to 0.99% at ff_hot (top of the upper range): by the estimate above, the master's own twenty stacks and the vrefx buffer's output sink, 24 stacks at 1.2 imaster, hold about 85% of the charge on its gate. `signoff sim signoff/hakea_band.toml gate_leak --corner ff_hot` on the circuit of commit 773e352, extracted cores: 5.34 to 6.50%, it2 and it1 still the worst.
 2. Trial on a copy of the core's schematic, with the bank of attempt 1: the gates of the sinks that the range leaves idle put on vss, `signoff sim ... gate_leak --schematic --corner ff_hot`. Upper range, with the lower range's ten series stacks off: 1.70 to 3.18%, it1 and it2 below 1%, the worst now ma of each core (3.18% at 1 kHz, 1.70% at 5 kHz), then ifb (1.39 to 1.46%), n5 (1.17 to 1.18%) and ix (1.18%). Lower range, with the upper sinks off: 5.19 to 5.99%, it2 and it1 still the worst, because the lower range's own five-unit stacks carry the charge.
 
 3. Trial on a copy of the core's schematic: the idle sinks' gates on vss as in 2, and every NMOS of the core with a length of 24u or more shortened by 2.5 at the same W/L (widths held at 0.15u a finger at least, which raises W/L by a quarter on the narrow lower rungs), `signoff sim ... gate_leak --schematic --corner ff_hot,tt`. tt: 0.50 to 0.76%, within the row. ff_hot: 1.39 to 2.30%, the worst ma of each core (2.30% at 1 kHz, upper range, on 0.55 nA), then it2 and it1 in the lower range (1.48 to 1.59%), ifb (1.39 to 1.46%) and d3 of core 1 (1.09%); nb 0.99%. The cost is matching and Q: q_mismatch at tt, 5 kHz, 30 samples, schematic, gives Q of 1.57 to 1.90 (sigma/mean 3.95%) against 1.65 to 1.96 (3.10%) for the core of commit 773e352 in the same command, also on the schematic.
