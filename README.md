@@ -42,37 +42,37 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-The figures below come from the sign-off run of .ci/run (`signoff run signoff/hakea_band.toml`) of 25 December 2026 on commit 4864fff, with both cores extracted from their drawn layout (capacitance only) and the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law).
+The figures below are from the extracted cores (capacitance only), with the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law). Rows marked A come from `signoff sim signoff/hakea_band.toml BENCH` on commit 40a7eb8, the circuit of this revision, at the row's corners and settings. The other rows come from the sign-off run of .ci/run on commit 4864fff, whose bank sinks shared the master's lower rungs and ran up to 3% high at tt; those rows were not run again on this revision before its own sign-off run.
 
-| Row | Limit | Figure (extracted core) | Status |
-|---|---|---|---|
-| f0_law | 0.75 to 1.25 | 0.97 to 1.04 (tt), 0.92 to 0.97 (ss_cold), 1.02 to 1.13 (ff_hot) | met |
-| f0_vs_q | at most 5% | 0.52 to 4.12% | met |
-| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.725 to 2.240 over 200 samples (tt) | met |
-| supply | at most 2 uA | 1.40 uA (tt, 5 kHz, Q = 1) | met |
-| thd | at most -40 dBc | -47.6 to -41.7 dBc at the channel's own f0 (tt) | met |
-| dr | at least 40 dB | 43.7 and 44.2 dB (tt, upper range, estimate from .noise) | met |
-| function_typical | at most 1.5 dB | 0.36 to 0.77 dB (tt) | met |
-| function_corners | at most 3 dB | 0.34 to 1.47 dB | met |
-| stability | at least 45 deg | 49.5 to 56.9 deg, worst loop (the cores' M1 drain regulators) | met |
-| model_f0, ctrl_*, flow_* | | not built yet | pending |
+| Row | Limit | Figure (extracted core) | Run | Status |
+|---|---|---|---|---|
+| f0_law | 0.75 to 1.25 | 0.94 to 0.99 (tt), 0.86 to 0.89 (ss_cold), 1.02 to 1.12 (ff_hot) | A | met |
+| f0_vs_q | at most 5% | 0.53 to 4.16% | A | met |
+| q_mismatch | 1.5 to 2.7, 50 samples a setting | 1.710 to 2.258 over 200 samples (tt) | A | met |
+| supply | at most 2 uA | 1.36 uA (tt, 5 kHz, Q = 1) | A | met |
+| thd | at most -40 dBc | -46.9 to -41.2 dBc at the channel's own f0 (tt) | A | met |
+| dr | at least 40 dB | 44.1 and 44.6 dB (tt, upper range, estimate from .noise) | A | met |
+| function_typical | at most 1.5 dB | 0.36 to 0.77 dB (tt) | 4864fff | met |
+| function_corners | at most 3 dB | 0.34 to 1.47 dB | 4864fff | met |
+| stability | at least 45 deg | 49.5 to 57.0 deg, worst loop (the cores' M1 drain regulators) | A | met |
+| model_f0, ctrl_*, flow_* | | not built yet | | pending |
 
 Rows of the project's own configuration:
 
-| Row | Limit | Figure (extracted core) | Status |
-|---|---|---|---|
-| q_code0 to q_code3 | within 25% of 4/N | 3.52 to 4.59, 1.80 to 2.16, 1.20 to 1.41, 0.89 to 1.03 | met |
-| ib_range | I_B within 2% at ff_hot | -0.94 to +1.36% | met |
-| ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | +7.0 to +8.3% | missed |
-| vref_ripple | at most 1% of the c1 swing | 0.08 to 0.57% (tt) | met |
-| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -17.6 mV (ss_cold), -66.9 mV (ff_hot) | missed at ss_cold and ff_hot |
-| powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | met |
-| gate_leak | at most 1% | 0.80% (ss_cold), 1.95% (tt), 6.50% (ff_hot) on the OTA tail node | missed at tt and ff_hot |
-| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | printed |
-| q_spread (stretch) | none | sigma/mean of Q 3.5 to 4.7% | printed |
-| mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | printed |
+| Row | Limit | Figure (extracted core) | Run | Status |
+|---|---|---|---|---|
+| q_code0 to q_code3 | within 25% of 4/N | 3.58 to 4.59, 1.82 to 2.16, 1.21 to 1.40, 0.90 to 1.03 | A | met |
+| ib_range | I_B within 2% at ff_hot | -1.03 to +0.93% | A | met |
+| ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | -0.02 to +0.41% | A | met |
+| vref_ripple | at most 1% of the c1 swing | 0.08 to 0.57% (tt) | A | met |
+| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -17.6 mV (ss_cold), -66.9 mV (ff_hot) | 4864fff | missed at ss_cold and ff_hot |
+| powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | 4864fff | met |
+| gate_leak | at most 1% | 0.80% (ss_cold), 1.95% (tt), 6.50% (ff_hot) on the OTA tail node | 4864fff | missed at tt and ff_hot |
+| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | 4864fff | printed |
+| q_spread (stretch) | none | sigma/mean of Q 3.7 to 5.6% | A | printed |
+| mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | 4864fff | printed |
 
-Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once, in the sign-off run of .ci/run on commit a5f3a5e (extracted cores), a revision that was taken back: 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature were run once, outside CI, on the schematic before the core was drawn (doc/crossings.md). doc/design_review.rst keeps the review tables.
+With the bank's copies exact, f0 at tt sits 1 to 6% under the law, most at 5 kHz, where it had been within 4% while the bank ran high. Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once, in the sign-off run of .ci/run on commit a5f3a5e (extracted cores): 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature are run outside CI, on the schematic (doc/crossings.md, run on commit 190f0bf, every row met). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 
