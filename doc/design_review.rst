@@ -297,10 +297,15 @@ the changes with their figures. The findings and what was done:
        five. At a 3 sigma offset of 0.1 of the upper-range I_B, the reviewer's model of the
        doublet gives THD of -25 dBc, and about a third of samples would miss -40 dBc.
      - Margin (yield)
-     - Not built. Dividing Z1+ and keeping OTA2 undivided, or dividing Z2- by 25, would remove
-       it. The thd row runs without mismatch.
-     - Listed in signoff/pending (thd_lower_offset): a lower-range THD run with a 3 sigma c1
-       offset is not made yet.
+     - Not built. Tried on a branch with its core drawn: O2- undivided in the lower range and
+       Z2- divided by 25 (five P3 fingers in series, five N4 units in series on an N5 diode of
+       five units). It meets -40 dBc in 8 of 8 samples at 200 Hz on the extracted cores, but c1
+       then settles 10.94 mV from vrefx at ff_hot against 10 mV (powerup_c1). The offset comes
+       from the follower's stacks, core 1's Z+ mirrors and core 2's loop bias (note on THD over
+       mismatch).
+     - benches/thd_mismatch.toml (eight samples a setting at tt, run by hand): on the schematic
+       of commit 9261d48, 6 of 8 samples at 200 Hz miss. Listed in signoff/pending
+       (thd_lower_offset).
    * - E2
      - The self-cascoded I_x sink under M2 at 148 mV of V_DS (ss_cold) has 16.5 nS of output
        conductance, which c1 would see through M2, lowering Q by up to a third in the lower range.

@@ -72,7 +72,7 @@ Rows of the project's own configuration:
 | q_spread (stretch) | none | sigma/mean of Q 3.7 to 5.6% | A | printed |
 | mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | 4864fff | printed |
 
-With the bank's copies exact, f0 at tt sits 1 to 6% under the law, most at 5 kHz, where it had been within 4% while the bank ran high. Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch was run once, in the sign-off run of .ci/run on commit a5f3a5e (extracted cores): 6 of 16 lower-range and 8 of 16 upper-range samples missed -40 dBc (signoff/pending, thd_lower_offset), and signoff/pending lists every open row with its reason. The crossings of process, supply and temperature are run outside CI, on the schematic (doc/crossings.md, run on commit 190f0bf, every row met). doc/design_review.rst keeps the review tables.
+With the bank's copies exact, f0 at tt sits 1 to 6% under the law, most at 5 kHz, where it had been within 4% while the bank ran high. Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch is not a row of the sign-off. benches/thd_mismatch.toml runs it by hand with eight samples a setting: on the schematic of commit 9261d48, 6 of 8 samples at 200 Hz miss -40 dBc, on the second harmonic, from the DC current on c1 that OTA2 takes at a fifth of its range (doc/notes/thd-mismatch.md). A fix, tried on a branch with its core drawn, met every 200 Hz sample on the extracted cores but moved powerup_c1 past its limit at ff_hot, so it is not in this revision (signoff/pending, thd_lower_offset). signoff/pending lists every open row with its reason. The crossings of process, supply and temperature are run outside CI, on the schematic (doc/crossings.md, run on commit 190f0bf, every row met). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 

@@ -11,7 +11,7 @@ With Q set to 2, the 200 mismatch samples of `q_mismatch` at tt (50 at each end 
 
 ## Where the spread comes from
 
-benches/mismatch_groups.py writes a copy of the project in which the two cores are cells of their own and every MOS device outside one group gets mm_ok=0, so that only that group keeps its mismatch. The samples keep their seeds, so every group sees the same draws as the full run. Each row below is `python3 benches/mismatch_groups.py DEST GROUP`, then `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0 --at top=0 --samples N` in DEST (schematic, tt, 200 Hz, Q code 1). These runs were made before the new well junctions, which leave Q unchanged (below). The core groups are the OTA (input pairs, loads and output mirrors, tail and output sinks, with their switches) and the CCCII (everything else in the core: translinear loop, loop bias, M1 regulator, X mirrors, Z division).
+benches/mismatch_groups.py writes a copy of the project in which the two cores are cells of their own and every MOS device outside one group gets mm_ok=0, so that only that group keeps its mismatch. The samples keep their seeds, but a copy does not draw the same numbers as the full run: a device with mm_ok=0 appears to draw nothing, so every later device takes a shifted draw (found while tracing THD over mismatch, in the note on that subject, where only the follower, the first cell, matched the full run sample by sample). The group rows below are therefore independent sets of samples, and only their spreads compare. Each row below is `python3 benches/mismatch_groups.py DEST GROUP`, then `signoff sim signoff/hakea_band.toml q_mismatch --corner tt --at upper=0 --at top=0 --samples N` in DEST (schematic, tt, 200 Hz, Q code 1). These runs were made before the new well junctions, which leave Q unchanged (below). The core groups are the OTA (input pairs, loads and output mirrors, tail and output sinks, with their switches) and the CCCII (everything else in the core: translinear loop, loop bias, M1 regulator, X mirrors, Z division).
 
 | Group with mismatch | Samples | Q range | sigma/mean |
 |---|---|---|---|
