@@ -158,8 +158,8 @@ Without mismatch, `signoff sim signoff/hakea_band.toml thd --corner tt` on the s
 
 ## Power-up at ff_hot
 
-`signoff sim signoff/hakea_band.toml powerup --corner ss_cold,tt,ff_hot --at upper=0` on commit d4dc7c6 (extracted cores): c1 settles 2.26 mV from vrefx at ss_cold, 3.19 mV at tt and 10.94 mV at ff_hot, against the 10 mV of the row powerup_c1, which the sign-off run on commit 4864fff met with 5.05 mV at most. vrefx stays within 0.12 mV of vref. The offset does not depend on the Q code or the Z2+ gain, so it is the DC balance of Z2-, which c2 holds at zero: v1 - vrefx is Rx2 times the X current that the P and N halves of Z2- leave over. An offset of that size needs the two halves of the divided Z- to differ by a large fraction at ff, 70 C. A copy of the f0_law deck at ff_hot, 200 Hz with every Z- switch of 1 um in place of 0.3 um gave 10.59 mV against 10.96 mV, so switch leakage is not the cause. Our reading, not yet tested, is that the five N5 units now carry a fifth of I4 each, and an NMOS diode of a few nA at ff, 70 C sits near V_GS = 0 with its copies running high (the note on NMOS diodes when hot). The P side, five P3 fingers in series, is a plain long PMOS.
+`signoff sim signoff/hakea_band.toml powerup --corner ss_cold,tt,ff_hot --at upper=0` on commit d4dc7c6 (extracted cores): c1 settles 2.26 mV from vrefx at ss_cold, 3.19 mV at tt and 10.94 mV at ff_hot, against the 10 mV of the row powerup_c1, which the sign-off run on commit 4864fff met with 5.05 mV at most. vrefx stays within 0.12 mV of vref. The offset does not depend on the Q code or the Z2+ gain, so it is the DC balance of Z2-, which c2 holds at zero: v1 - vrefx is Rx2 times the X current that the P and N halves of Z2- leave over. An offset of that size needs the two halves of the divided Z- to differ by a large fraction at ff, 70 C. Operating points on copies of the f0_law deck at ff_hot, 200 Hz (extracted cores of d4dc7c6, scratch copies, not kept) split it up. With zero-volt sources in the P3 diode, the N5 feed and the two divided paths of core 2, I3 is 4.71 nA and the feed of N5 (I4) 3.28 nA. The P path carries 191 pA, I3/25 plus 1.3%, and the N path 173 pA, I4/25 plus 32%, so the string of five N4 units on the N5 diode copies far too high at ff, 70 C, and the X current that balances c2 shifts v1 by 11.2 mV. Every Z- switch at 1 um in place of 0.3 um gave 10.59 mV against 10.96 mV, so off-switch leakage is a small part. N5 and its string built from units of a fifth of the W/L (0.15u/9.4u over 0.15u/75u), so that each N5 unit runs at the current density of the single unit before, gave 9.05 mV. The same operating point with the core of commit 21a3a12 gives 5.07 mV.
 
 ## Status
 
-Not in the design. The fix takes the lower range's THD over mismatch to 8 of 8 samples at 200 Hz on the extracted cores, but it misses powerup_c1 at ff_hot by 0.94 mV, so it is kept on a branch (e1-layout) with its drawn core. Next: N5 built so that its units run at full current (for example the five units in series as one diode at I4, with the copy string scaled to match), then powerup at ff_hot and the full sign-off. What h2 is left at 200 Hz follows t2, which the Z2- division at 25 moves to 0.07 to 0.13 against 0.001 to 0.06 before, and x1. A second route, larger follower stacks and Z+ mirrors (0.11 and 0.13 of x2 at 200 Hz), was not tried. No row of the sign-off holds THD over mismatch, since 32 transient runs would add about 18 minutes to CI; benches/thd_mismatch.toml keeps the rows for a run by hand.
+Not in the design. The fix takes the lower range's THD over mismatch to 8 of 8 samples at 200 Hz on the extracted cores, but it misses powerup_c1 at ff_hot by 0.94 mV, so it is kept on a branch (e1-layout) with its drawn core. Next: a division of I4 by 25 that holds at ff, 70 C, where the N4 string on the N5 diode copies 32% high, then powerup at ff_hot and the full sign-off. What h2 is left at 200 Hz follows t2, which the Z2- division at 25 moves to 0.07 to 0.13 against 0.001 to 0.06 before, and x1. A second route, larger follower stacks and Z+ mirrors (0.11 and 0.13 of x2 at 200 Hz), was not tried. No row of the sign-off holds THD over mismatch, since 32 transient runs would add about 18 minutes to CI; benches/thd_mismatch.toml keeps the rows for a run by hand.
