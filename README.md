@@ -42,7 +42,7 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-The figures below are from the extracted cores (capacitance only), with the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law). Rows marked A come from `signoff sim signoff/hakea_band.toml BENCH` on commit 40a7eb8, the circuit of this revision, at the row's corners and settings. The other rows come from the sign-off run of .ci/run on commit 4864fff, whose bank sinks shared the master's lower rungs and ran up to 3% high at tt; those rows were not run again on this revision before its own sign-off run.
+The figures below are from the extracted cores (capacitance only), with the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law). Rows marked A come from `signoff sim signoff/hakea_band.toml BENCH` at the row's corners and settings on the circuit of this revision, on commit 40a7eb8 (vds_margin on commit 2f048f7, which has the same circuit). The other rows come from the sign-off run of .ci/run on commit 4864fff, whose bank sinks shared the master's lower rungs and ran up to 3% high at tt; those rows were not run again on this revision before its own sign-off run.
 
 | Row | Limit | Figure (extracted core) | Run | Status |
 |---|---|---|---|---|
@@ -65,9 +65,9 @@ Rows of the project's own configuration:
 | ib_range | I_B within 2% at ff_hot | -1.03 to +0.93% | A | met |
 | ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | -0.02 to +0.41% | A | met |
 | vref_ripple | at most 1% of the c1 swing | 0.08 to 0.57% (tt) | A | met |
-| vds_margin | at least 0 mV, upper range | +16.3 mV (tt), -17.6 mV (ss_cold), -66.9 mV (ff_hot) | 4864fff | missed at ss_cold and ff_hot |
+| vds_margin | at least 0 mV, upper range | +29.7 mV (tt), -15.7 mV (ss_cold), -65.5 mV (ff_hot) | A | missed at ss_cold and ff_hot |
 | powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | 4864fff | met |
-| gate_leak | at most 1% | 0.80% (ss_cold), 1.95% (tt), 6.50% (ff_hot) on the OTA tail node | 4864fff | missed at tt and ff_hot |
+| gate_leak | at most 1% | 0.81% (ss_cold), 1.94% (tt), 6.50% (ff_hot) on the OTA tail node | A | missed at tt and ff_hot |
 | core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | 4864fff | printed |
 | q_spread (stretch) | none | sigma/mean of Q 3.7 to 5.6% | A | printed |
 | mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | 4864fff | printed |

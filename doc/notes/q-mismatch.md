@@ -59,6 +59,8 @@ With the pq mirror doubled as well (16 and 30 fingers), the bank's share fell fr
 
 The gate current on nb rises from 1.00% to 1.02% of the master current at ff_hot (`gate_leak`).
 
+The sinks have since been rebuilt from whole master fingers, because the 40u tops on shared rungs ran 6 to 8% high at ss, 0 C (the note on bank copies at ss, 0 C). A Q group is now one or two fingers of eight w=0.5u l=10u rungs. With them q_mismatch at tt gives 1.710 to 2.258 over 200 samples and q_spread 3.7 to 5.6% (`signoff sim signoff/hakea_band.toml q_mismatch --corner tt --samples 50`, commit 40a7eb8, extracted cores).
+
 ## What the core would need
 
 The core is frozen while it is drawn, so its devices were only tried on a copy. With the input pairs of both OTAs at four times their area (44u/4u and 12u/4u) and the loads and output mirrors at twice their area (W and L 1.4 times larger), the first 30 samples at 200 Hz give 4.31% against 4.51% for the same samples without them (both on the bank with its sinks and pq mirror enlarged). The larger loads add phase lag at 5 kHz, where Q without mismatch rises from 2.14 to 2.23 (`--samples 0`). The three parts of OTA1 weigh about the same, so a useful cut needs all of them, the tail and output sinks included, and the CCCII of core 2 next (2.4%). None of this is needed for the row at present.

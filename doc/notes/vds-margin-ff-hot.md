@@ -30,3 +30,5 @@ At 5 kHz the same bank rungs sit at -11 mV and everything else clears.
 ## Status
 
 Open, and listed in signoff/pending. ss_cold and tt are met on the schematic. A fix that holds at both ends needs a second stage in the regulator (an NMOS common-source stage driving g1, so that the PMOS pair no longer works against g1 at ss_cold and ta can move down at ff_hot) and a level-shifted master diode in the bank. Both change the drawn core or the bank's bias and are not built.
+
+With the bank's sinks rebuilt from whole master fingers (the note on bank copies at ss, 0 C), `signoff sim signoff/hakea_band.toml vds_margin --corner tt,ss_cold,ff_hot` on commit 2f048f7 (extracted cores) gives +29.7 mV at tt, -15.7 mV at ss_cold (5 kHz, xab of core 2) and -65.5 mV at ff_hot (1 kHz, the top rung xt0r1 of the q0 sink; -12.5 mV at 5 kHz). The sink's top rung is now the master's own finger, and it still copies the master's top rung at a V_DS that the cascode on imaster sets, so the mechanism above is unchanged.
