@@ -300,7 +300,8 @@ the changes with their figures. The findings and what was done:
      - Not built. Tried on a branch with its core drawn: O2- undivided in the lower range and
        Z2- divided by 25 (five P3 fingers in series, five N4 units in series on an N5 diode of
        five units). It meets -40 dBc in 8 of 8 samples at 200 Hz on the extracted cores, but c1
-       then settles 10.94 mV from vrefx at ff_hot against 10 mV (powerup_c1). The offset comes
+       then settles 10.94 mV from vrefx at ff_hot against 10 mV (powerup_c1), both from
+       signoff sim on commit d4dc7c6. The offset comes
        from the follower's stacks, core 1's Z+ mirrors and core 2's loop bias (note on THD over
        mismatch).
      - benches/thd_mismatch.toml (eight samples a setting at tt, run by hand): on the schematic

@@ -42,7 +42,7 @@ The bench sets imaster from the law, with n_typ taken from the `n_typ` bench (be
 
 ## Results
 
-The figures below are from the extracted cores (capacitance only), with the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law). Rows marked A come from `signoff sim signoff/hakea_band.toml BENCH` at the row's corners and settings on the circuit of this revision, on commit 40a7eb8 (vds_margin on commit 2f048f7, which has the same circuit). The other rows come from the sign-off run of .ci/run on commit 4864fff, whose bank sinks shared the master's lower rungs and ran up to 3% high at tt; those rows were not run again on this revision before its own sign-off run.
+The figures below are from the extracted cores (capacitance only), with the follower and the bias bank from the schematic. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The four settings are both ends of both ranges (200 Hz, 1 kHz, 1 kHz, 5 kHz by the law). Rows marked A come from `signoff sim signoff/hakea_band.toml BENCH` at the row's corners and settings on the circuit of this revision, on commit 40a7eb8 (vds_margin on commit 2f048f7, which has the same circuit). Rows marked CI come from the sign-off run of .ci/run on commit 8911f06, which has the same circuit and benches. That run also gave every row marked A the same figure.
 
 | Row | Limit | Figure (extracted core) | Run | Status |
 |---|---|---|---|---|
@@ -52,8 +52,8 @@ The figures below are from the extracted cores (capacitance only), with the foll
 | supply | at most 2 uA | 1.36 uA (tt, 5 kHz, Q = 1) | A | met |
 | thd | at most -40 dBc | -46.9 to -41.2 dBc at the channel's own f0 (tt) | A | met |
 | dr | at least 40 dB | 44.1 and 44.6 dB (tt, upper range, estimate from .noise) | A | met |
-| function_typical | at most 1.5 dB | 0.36 to 0.77 dB (tt) | 4864fff | met |
-| function_corners | at most 3 dB | 0.34 to 1.47 dB | 4864fff | met |
+| function_typical | at most 1.5 dB | 0.32 to 1.21 dB (tt) | CI | met |
+| function_corners | at most 3 dB | 0.32 to 2.26 dB | CI | met |
 | stability | at least 45 deg | 49.5 to 57.0 deg, worst loop (the cores' M1 drain regulators) | A | met |
 | model_f0, ctrl_*, flow_* | | not built yet | | pending |
 
@@ -66,13 +66,13 @@ Rows of the project's own configuration:
 | ib_range_ss_hv | I_B within 2% at ss, 1.32 V, 0 C | -0.02 to +0.41% | A | met |
 | vref_ripple | at most 1% of the c1 swing | 0.08 to 0.57% (tt) | A | met |
 | vds_margin | at least 0 mV, upper range | +29.7 mV (tt), -15.7 mV (ss_cold), -65.5 mV (ff_hot) | A | missed at ss_cold and ff_hot |
-| powerup_c1, powerup_vrefx | at most 10 mV | 5.05 mV and 0.12 mV at most | 4864fff | met |
+| powerup_c1, powerup_vrefx | at most 10 mV | 5.07 mV and 0.12 mV at most | CI | met |
 | gate_leak | at most 1% | 0.81% (ss_cold), 1.94% (tt), 6.50% (ff_hot) on the OTA tail node | A | missed at tt and ff_hot |
-| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | 4864fff | printed |
+| core_rx, core_gm (stretch) | 0.9 to 1.1 | Rx 0.98 to 1.03, gm 0.99 to 1.00 of the law (tt) | CI | printed |
 | q_spread (stretch) | none | sigma/mean of Q 3.7 to 5.6% | A | printed |
-| mode_change (stretch) | none | 3.3 mV of c1 shift (tt) | 4864fff | printed |
+| mode_change (stretch) | none | 3.4 mV of c1 shift (tt) | CI | printed |
 
-With the bank's copies exact, f0 at tt sits 1 to 6% under the law, most at 5 kHz, where it had been within 4% while the bank ran high. Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch is not a row of the sign-off. benches/thd_mismatch.toml runs it by hand with eight samples a setting: on the schematic of commit 9261d48, 6 of 8 samples at 200 Hz miss -40 dBc, on the second harmonic, from the DC current on c1 that OTA2 takes at a fifth of its range (doc/notes/thd-mismatch.md). A fix, tried on a branch with its core drawn, met every 200 Hz sample on the extracted cores but moved powerup_c1 past its limit at ff_hot, so it is not in this revision (signoff/pending, thd_lower_offset). signoff/pending lists every open row with its reason. The crossings of process, supply and temperature are run outside CI, on the schematic (doc/crossings.md, run on commit 190f0bf, every row met). doc/design_review.rst keeps the review tables.
+With the bank's copies exact, f0 at tt sits 1 to 6% under the law, most at 5 kHz (run A, extracted), where it had been within 4% while the bank ran high (sign-off run of .ci/run on commit 4864fff, extracted). Where each miss comes from, and what was tried, is in doc/notes/ (vds-margin-ff-hot, gate-current, bank-copies-ss, regulator-extracted, thd-5khz). THD over mismatch is not a row of the sign-off. benches/thd_mismatch.toml runs it by hand with eight samples a setting: on the schematic of commit 9261d48, 6 of 8 samples at 200 Hz miss -40 dBc, on the second harmonic, from the DC current on c1 that OTA2 takes at a fifth of its range (doc/notes/thd-mismatch.md). A fix, tried on a branch with its core drawn (commit d4dc7c6, `signoff sim benches/thd_mismatch.toml thd` and `signoff sim signoff/hakea_band.toml powerup`), met every 200 Hz sample on the extracted cores but moved powerup_c1 to 10.94 mV at ff_hot, so it is not in this revision (signoff/pending, thd_lower_offset). signoff/pending lists every open row with its reason. The crossings of process, supply and temperature are run outside CI, on the schematic (doc/crossings.md, run on commit 190f0bf, every row met). doc/design_review.rst keeps the review tables.
 
 ## Core layout
 

@@ -23,7 +23,7 @@ Every sink of the bank (the feed, the Q base group and the groups of q0 and q1) 
 | ss, 1.32 V, 0 C (row ib_range_ss_hv) | +7.0 to +8.3% | -0.02 to +0.41% |
 | ff_hot (row ib_range) | -0.94 to +1.36% | -1.03 to +0.93% |
 
-The first time this bank was tried (commit 773e352), tt gave -0.38 to +0.01% and ss_cold -0.10 to +0.18%, against +2.13 to +2.92% and +5.28 to +6.18% before, and `make crossings` gave -1.20 to +0.41% over the four crossings. A Q group is now one finger of 40 um2 of gate where its top had been 70 um2; q_mismatch at tt, 5 kHz with 50 samples gave Q of 1.71 to 2.04 (sigma/mean 3.7%, extracted core, on that revision).
+The first time this bank was tried (commit 773e352, `signoff sim ... biasbank_range`, schematic bank), tt gave -0.38 to +0.01% and ss_cold -0.10 to +0.18%, against +2.13 to +2.92% and +5.28 to +6.18% before, and `make crossings` gave -1.20 to +0.41% over the four crossings. A Q group is now one finger of 40 um2 of gate where its top had been 70 um2; q_mismatch at tt, 5 kHz with 50 samples gave Q of 1.71 to 2.04 (sigma/mean 3.7%, extracted core, on that revision).
 
 ## Operating point at ss, 0 C, 5 kHz, Q code 3
 

@@ -18,7 +18,7 @@ The specification sets THD at f0, and the bench drove the law's f0, while the ch
 
 ## Tried with it, and taken back
 
-Bias bank sinks built from whole master fingers met ib_range_ss_hv (+0.41% at ss, 1.32 V, 0 C), but with them the sign-off run of .ci/run (revision a5f3a5e) found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, so the bank went back for this fix. It came back later with the channel benches solving at reltol 1e-4 (the note on the bank copies at ss, 0 C). The same run showed THD over mismatch (eight samples a setting, tt, at the channel's own f0) missing -40 dBc in 6 of 16 lower-range samples (worst -25.7 dBc) and 8 of 16 upper-range samples (worst -34.9 dBc), each on the second harmonic (design review, finding E1).
+Bias bank sinks built from whole master fingers met ib_range_ss_hv (+0.41% at ss, 1.32 V, 0 C, `signoff sim ... biasbank_range` on commit 773e352, schematic bank), but with them the sign-off run of .ci/run (revision a5f3a5e) found no operating point for f0_vs_q at ss_cold, 5 kHz, Q code 3, so the bank went back for this fix. It came back later with the channel benches solving at reltol 1e-4 (the note on the bank copies at ss, 0 C). The same run showed THD over mismatch (eight samples a setting, tt, at the channel's own f0) missing -40 dBc in 6 of 16 lower-range samples (worst -25.7 dBc) and 8 of 16 upper-range samples (worst -34.9 dBc), each on the second harmonic (design review, finding E1).
 
 ## Status
 
