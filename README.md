@@ -31,7 +31,7 @@ The input follower copies iin into X1, and Z1+ puts the copy on c1. The second C
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iin | input | signal current, rated peak 0.2 I_B; held near vref by the follower |
+| iin | input | signal current, rated peak 0.2 I_B; held near vref by the follower. The follower starts only if the source pulls iin up from 0 V at power-up, as the benches' 1 GOhm returned at 0.53 V does. A source returned at ground leaves the start to junction leakage, and one that draws DC out of iin at power-up can hold iin near 0 V with the channel off. |
 | ibp | output | band-pass current (OTA1 O+) |
 | ilp | output | low-pass current (OTA2 O+) |
 | imaster | input | master bias current from vdd, 35 to 175 nA |
@@ -90,7 +90,7 @@ The command bench `model` (model/bench.py) runs the characterisation, the model,
 
 ## Control logic
 
-hakea_ctrl (rtl/hakea_ctrl.sv) holds the range and the Q code of the channel, and flags when the filter has had time to settle after a change. A write is a clock with wr high, and wdata is ignored while wr is low. settled falls on the write's rising edge and rises exactly the written range's count of clocks later. A write during a count restarts it, as does every clock with wr held high. The counts are the settle times of rtl/hakea_ctrl_settle.svh (5 tau at the range's lowest f0 and highest Q, the worst over the corners, from the model) in clocks of CLK_KHZ, rounded up.
+hakea_ctrl (rtl/hakea_ctrl.sv) holds the range and the Q code of the channel, and flags when the filter has had time to settle after a change made once the channel runs. A write is a clock with wr high, and wdata is ignored while wr is low. settled falls on the write's rising edge and rises exactly the written range's count of clocks later. A write during a count restarts it, as does every clock with wr held high. The counts are the settle times of rtl/hakea_ctrl_settle.svh (5 tau at the range's lowest f0 and highest Q, the worst over the corners, from the model) in clocks of CLK_KHZ, rounded up. They cover the filter's linear settling only. settled covers writes made after the reset count has run out, and a write made before then, while the channel still starts up, can raise settled before ibp has settled (lower range, Q = 4).
 
 | Port | Direction | Function |
 |---|---|---|

@@ -1,6 +1,6 @@
 # hakea-band datasheet
 
-hakea-band is a current-mode band-pass channel for the acoustic wake-up path of a hearing wearable. It is a universal biquad of two CCCCTAs and two grounded 20 pF capacitors on IHP SG13G2 sg13_lv devices in weak inversion, run from one supply of 1.08 to 1.32 V at 0 to 70 C. It draws 1.36 uA at tt, top of the upper range (extracted, run A1 below). A master bias current sets f0, a range pin selects 200 Hz to 1 kHz or 1 to 5 kHz, and a two-bit code sets Q to 4, 2, 1.33 or 1 without moving f0. A small register, hakea_ctrl, holds the range and Q and flags when the filter has settled after a write.
+hakea-band is a current-mode band-pass channel for the acoustic wake-up path of a hearing wearable. It is a universal biquad of two CCCCTAs and two grounded 20 pF capacitors on IHP SG13G2 sg13_lv devices in weak inversion, run from one supply of 1.08 to 1.32 V at 0 to 70 C. It draws 1.36 uA at tt, top of the upper range (extracted, run A1 below). A master bias current sets f0, a range pin selects 200 Hz to 1 kHz or 1 to 5 kHz, and a two-bit code sets Q to 4, 2, 1.33 or 1 without moving f0. A small register, hakea_ctrl, holds the range and Q and flags when the filter has settled after a write made once the channel runs.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. "Extracted" means that both CCCCTA cores are the capacitance-only extraction of the drawn core, with the follower, the bias bank and the channel's top level from the schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The four settings are both ends of both ranges, at 200 Hz, 1 kHz, 1 kHz and 5 kHz by the law.
 
@@ -9,7 +9,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iin | input | signal current, rated peak 0.2 I_B at Q = 2; the pin rests near vref (about 0.65 V at tt), held by the input follower |
+| iin | input | signal current, rated peak 0.2 I_B at Q = 2; the pin rests near vref (about 0.65 V at tt), held by the input follower once it has started (Signal source, under Operating conditions) |
 | ibp | output | band-pass current (OTA1 O+), into a load near vdd/2 |
 | ilp | output | low-pass current (OTA2 O+), for test |
 | imaster | input | master bias current from vdd, 35 to 175 nA |
@@ -25,7 +25,7 @@ The pins upper, q1 and q0 are meant to be driven by hakea_ctrl through buffers o
 | Supply | 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
 | imaster | 35 to 175 nA, from a source of 10 GOhm or more |
-| Signal source | 1 GOhm and 1 pF in the benches |
+| Signal source | 1 GOhm and 1 pF in the benches, returned at 0.53 V, which follows the supply as it ramps. The follower starts only if the source pulls iin up from 0 V at power-up, as the benches' source does. A source returned at ground leaves the start to junction leakage, and one that draws DC out of iin at power-up can hold iin near 0 V with the channel off. |
 | Output load | 100 kOhm and 1 pF to vdd/2 in the benches |
 
 ## Transfer function
@@ -125,6 +125,8 @@ hakea_ctrl holds settled low after a reset and after every write, for 5 time con
 |---|---|---|
 | upper | 7.7 ms | ss_cold, 1 kHz setting, code 0: f0 911.8 Hz, Q 4.39 |
 | lower | 34.0 ms | ss_cold, 200 Hz setting, code 0: f0 184.3 Hz, Q 3.93 |
+
+The counts cover the filter's linear settling only. settled covers writes made after the reset count has run out. A write made before then, while the bias and the follower still start and c1 and c2 still slew from 0 V, restarts the count, and settled can rise before ibp has settled (lower range, Q = 4). No bench of the project compares the settling of ibp from power-up with the counts.
 
 ## Control logic
 
